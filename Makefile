@@ -14,9 +14,21 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 DRIVERS    := inv_1 inv_2 buf_1 buf_2 buf_4
 RTL        := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists drivers rtl test signoff check column clean
+.PHONY: all setup netlists drivers rtl test signoff check column clean
 
 all: netlists drivers rtl
+
+# ----------------------------------------------------------------------------
+# Set-up: Python packages, and the tools the flow calls
+# ----------------------------------------------------------------------------
+TOOLS := ngspice xschem iverilog signoff
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing ngspice d_cosim Icarus bridge ivlng.so"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -55,17 +67,16 @@ build/rtl/column_cosim.vvp: $(RTL)
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test:
+test: setup
 	$(PYTHON) -m pytest -q measure/tests
 
 signoff: all
 	signoff run signoff/column.toml
 
-check: all test signoff
+check: setup all test signoff
 
-column: all
+column: setup all
 	signoff sim signoff/column.toml column --corner tt
-	$(PYTHON) measure/column_report.py build/signoff/column.sim.column/spec/column/tt
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@
 
 .param t_ramp   = 2u
 .param t_reset  = 3u
-.param t_start  = 4u
+.param t_start  = 4.1u
 .param step     = 0.12
 
 * Supplies from a ramp
