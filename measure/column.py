@@ -13,8 +13,11 @@ MANTISSA_LIMIT = 0.420
 MARKED_RESET_BAND = 0.020
 UNMARKED_MOVE = 0.005
 RESET_SEEN = 0.050
+SURE_MARK = 0.130
+SLOT_WRITE_DELAY = 625e-9
 HOLD_BAND = 0.001
 RELEASE_SETTLE = 50e-9
+SELECT_SETTLE = 150e-9
 
 
 class ColumnError(ValueError):
@@ -145,8 +148,11 @@ def analyse(vectors, currents, start_after=0.0):
                 if abs(at(pd, clear_start) - vdd) > MARKED_RESET_BAND:
                     release_faults += 1
             else:
-                slope = (at(pd, start - 100e-9) - at(pd, start - 1.1e-6)) / 1e-6
-                moved = after - before - slope * (end + 120e-9 - start)
+                # From just after the last slot's select has let go, against
+                # the pixel's own slope over the microsecond after the pulse
+                settled = at(pd, start + SELECT_SETTLE)
+                slope = (at(pd, end + 1.2e-6) - at(pd, end + 200e-9)) / 1e-6
+                moved = after - settled - slope * (end + 100e-9 - start - SELECT_SETTLE)
                 if abs(moved) > UNMARKED_MOVE:
                     release_faults += 1
         resets_seen[pixel] = seen
@@ -156,6 +162,7 @@ def analyse(vectors, currents, start_after=0.0):
         if swing > MANTISSA_LIMIT:
             mantissa_faults += 1
         report["pixels"][pixel] = {
+            "releases": releases[1:],
             "current": currents[pixel],
             "resets_seen": seen,
             "fd_swing": swing,
@@ -163,6 +170,25 @@ def analyse(vectors, currents, start_after=0.0):
         }
     faults["release"] = release_faults
     faults["mantissa"] = mantissa_faults
+
+    # A pixel SURE_MARK below its release level when its slot starts must be
+    # marked. Slot writes are the write pulses of one pixel alone.
+    missed = 0
+    for pixel in pixels:
+        pd = f"v(pd{pixel})"
+        others = [signals.get(f"v(xcol.wr{other})") for other in pixels if other != pixel]
+        releases = sorted([release0] + report["pixels"][pixel].get("releases", []))
+        for start, end in high_intervals(time, signals.get(f"v(xcol.wr{pixel})"), half):
+            if not (release0 < start < transfer):
+                continue
+            if any(value_at(time, line, 0.5 * (start + end)) > half for line in others):
+                continue
+            slot = start - SLOT_WRITE_DELAY
+            released = [instant for instant in releases if instant < slot]
+            drop = at(pd, released[-1] + RELEASE_SETTLE) - at(pd, slot - 10e-9)
+            if drop >= SURE_MARK and not high(f"v(xcol.xpix{pixel}.q)", end + 30e-9):
+                missed += 1
+    faults["unmarked"] = missed
 
     # Readout
     valid = [(start, end) for start, end in high_intervals(time, signals.get("v(valid)"), half)

@@ -95,6 +95,13 @@ def test_lost_write_is_a_store_fault():
     report = analyse(frame(slot_write_taken=False), CURRENTS, 1e-6)
     assert report["faults"]["store"] == 1
     assert report["faults"]["exponent"] == 1
+    # 136.5 mV below release when its slot started, and left unmarked
+    assert report["faults"]["unmarked"] == 1
+
+
+def test_dim_pixel_left_unmarked_is_no_fault():
+    report = analyse(frame(slot_write_taken=False, slope=0.9 * SLOPE), CURRENTS, 1e-6)
+    assert report["faults"]["unmarked"] == 0
 
 
 def test_wrong_exponent_is_a_fault():
@@ -106,6 +113,24 @@ def test_wrong_exponent_is_a_fault():
 def test_mantissa_over_limit_is_a_fault():
     report = analyse(frame(slope=3 * SLOPE), CURRENTS, 1e-6)
     assert report["faults"]["mantissa"] == 1
+
+
+def test_unmarked_pixel_pushed_by_the_pulse_is_a_fault():
+    vectors = frame()
+    time_us = TIME / US
+    kick = (time_us > 12.0) & (time_us < 20.0)
+    vectors["v(pd1)"] = vectors["v(pd1)"] - 0.008 * kick
+    report = analyse(vectors, CURRENTS, 1e-6)
+    assert report["faults"]["release"] == 1
+
+
+def test_select_recovery_before_the_pulse_is_not_a_fault():
+    vectors = frame()
+    time_us = TIME / US
+    selected = (time_us > 10.75) & (time_us < 11.75)
+    vectors["v(pd1)"] = vectors["v(pd1)"] - 0.03 * selected
+    report = analyse(vectors, CURRENTS, 1e-6)
+    assert report["faults"]["release"] == 0
 
 
 def test_drooping_hold_is_a_readout_fault():
