@@ -75,8 +75,11 @@ signoff: all
 
 check: setup all test signoff
 
+COLUMN_RUN := build/signoff/column.sim.column/spec/column/tt
+
 column: setup all
 	signoff sim signoff/column.toml column --corner tt
+	$(PYTHON) measure/column_table.py $(COLUMN_RUN)/post.log
 
 clean:
 	rm -rf build

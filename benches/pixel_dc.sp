@@ -75,9 +75,10 @@ meas dc sink_compliance_v when isink=target rise=1
 let sink_i_ua = sink_i*1e6
 print sink_i_ua
 
-* Enable, from a supply ramp: off current and IBIAS pin 16 us after EN falls,
-* wake to 99% after EN rises at 20 us. Turning off kicks the middle nodes below
-* VSS, so the off current decays over microseconds with the bus held.
+* Enable, from a supply ramp: IBIAS pin current and voltage 16 us after EN
+* falls, wake to 99% after EN rises at 20 us. While disabled the sink clamps
+* the bus to VSS, so the held bus then draws the clamp's current, not the
+* mirror's: the off current is read at the IBIAS pin.
 tran 1n 24u 0 5n uic
 let isink = -i(vbus2)
 meas tran off_bus find isink at=19u
@@ -87,7 +88,7 @@ meas tran on_final find isink at=23u
 let wake_level = 0.99*on_final
 meas tran t_awake when isink=wake_level cross=1 from=19.9u to=23u
 let sink_wake_ns = (t_awake - 20u)*1e9
-let sink_off_na = (abs(off_bus) + abs(off_pin))*1e9
+let sink_off_na = abs(off_pin)*1e9
 print sink_wake_ns sink_off_na
 .endc
 .end

@@ -15,9 +15,12 @@ UNMARKED_MOVE = 0.005
 RESET_SEEN = 0.050
 SURE_MARK = 0.130
 SLOT_WRITE_DELAY = 625e-9
+WRITE_LENGTH = 125e-9
 HOLD_BAND = 0.001
 RELEASE_SETTLE = 50e-9
 SELECT_SETTLE = 150e-9
+DEC_SETUP = 20e-9
+WINDOW_BEFORE = 9.25e-6
 
 
 class ColumnError(ValueError):
@@ -121,10 +124,23 @@ def analyse(vectors, currents, start_after=0.0):
         for start, end in high_intervals(time, signals.get(f"v(xcol.wr{pixel})"), half):
             if start < start_after or end + 30e-9 > time[-1]:
                 continue
-            wanted = value_at(time, dec, 0.5 * (start + end)) > half
+            # The value the logic set up before the write, not DEC while
+            # eight latches pull on it
+            wanted = value_at(time, dec, start - DEC_SETUP) > half
             if high(f"v(xcol.xpix{pixel}.q)", end + 30e-9) != wanted:
                 store_faults += 1
     faults["store"] = store_faults
+
+    # Slot writes: write pulses of one pixel alone
+    slot_starts = {}
+    for pixel in pixels:
+        others = [signals.get(f"v(xcol.wr{other})") for other in pixels if other != pixel]
+        slot_starts[pixel] = [
+            start - SLOT_WRITE_DELAY
+            for start, end in high_intervals(time, signals.get(f"v(xcol.wr{pixel})"), half)
+            if release0 < start < transfer
+            and not any(value_at(time, line, 0.5 * (start + end)) > half for line in others)
+        ]
 
     # Releases, resets and mantissas at the floating diffusion
     release_faults = 0
@@ -139,7 +155,10 @@ def analyse(vectors, currents, start_after=0.0):
                 continue
             clear_start, clear_end = pulse
             marked = high(f"v(xcol.xpix{pixel}.q)", clear_start - 20e-9)
-            before = at(pd, start - 20e-9)
+            # From the pixel's slot in this window, if it had one: a marked
+            # store may start the reset early through the reset switch's leakage
+            slots = [slot for slot in slot_starts[pixel] if start - WINDOW_BEFORE < slot < start]
+            before = at(pd, slots[-1] - 10e-9) if slots else at(pd, start - 20e-9)
             after = at(pd, end + 100e-9)
             if after - before > RESET_SEEN:
                 seen += 1
@@ -176,17 +195,12 @@ def analyse(vectors, currents, start_after=0.0):
     missed = 0
     for pixel in pixels:
         pd = f"v(pd{pixel})"
-        others = [signals.get(f"v(xcol.wr{other})") for other in pixels if other != pixel]
         releases = sorted([release0] + report["pixels"][pixel].get("releases", []))
-        for start, end in high_intervals(time, signals.get(f"v(xcol.wr{pixel})"), half):
-            if not (release0 < start < transfer):
-                continue
-            if any(value_at(time, line, 0.5 * (start + end)) > half for line in others):
-                continue
-            slot = start - SLOT_WRITE_DELAY
+        for slot in slot_starts[pixel]:
             released = [instant for instant in releases if instant < slot]
             drop = at(pd, released[-1] + RELEASE_SETTLE) - at(pd, slot - 10e-9)
-            if drop >= SURE_MARK and not high(f"v(xcol.xpix{pixel}.q)", end + 30e-9):
+            written = slot + SLOT_WRITE_DELAY + WRITE_LENGTH + 30e-9
+            if drop >= SURE_MARK and not high(f"v(xcol.xpix{pixel}.q)", written):
                 missed += 1
     faults["unmarked"] = missed
 

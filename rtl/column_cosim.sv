@@ -4,12 +4,9 @@
 //
 // d_cosim maps the instance's bits to ports by declaration order, and within
 // a port the first bit listed is the leftmost, so ascending ranges make the
-// deck's order the index order here.
-// Inputs:  [clk rst_n start cmp]
-// Outputs: [sel0..sel7 wr0..wr7 fr_n0..fr_n7 rst_n_pix sh_n dec cmp_clk shs shr
-//           en_sink en_amp exp0 exp1 exp2 pix0 pix1 pix2 valid]
-// The outputs take two ports: Icarus's shim in ngspice keeps a port's value
-// in one 32-bit word, and a wider port hangs the run.
+// deck's order the index order here. The outputs take two ports: Icarus's
+// shim in ngspice keeps a port's value in one 32-bit word, and a wider port
+// hangs the run.
 // An adc_bridge gives 'x' between in_low and in_high; 0 -> x -> 1 would be two
 // rising edges, so each input holds its last 0 or 1 instead.
 

@@ -1,17 +1,7 @@
 // ============================================================================
 // column_ctrl.sv      column sequencing: frame, checkpoints, readout
 // ============================================================================
-//
-// Times below are from the frame release t = 0, in cycles of 250 ns.
-// Frame start: stores set over [-750, -500] ns with DEC over [-1000, -250] ns,
-// RST_N_PIX low from -1250 ns; at t = 0 all stores cleared for 125 ns (the
-// release); RST_N_PIX rises at 250 ns.
-// Window k: en from t_k - 9 us; slot i over t_k - 8 us + i us for pixel i if
-// its exponent is k - 1. Checkpoint k: RST_N_PIX low over t_k -/+ 250 ns,
-// stores cleared at t_k. Transfer at T, then one 4 us readout slot a pixel.
-// A frame is PREAMBLE + T_CYCLES + 16 N_PIX + 4 cycles. The first release is
-// the 7th rising edge after the first one that sees rst_n and start high.
-//
+
 // The decision is taken on the rising edge 125 ns after the comparator's
 // strobe and written over the second half of that cycle; DEC falls a half
 // cycle after WR, so a late DEC never reaches an open store.
@@ -172,8 +162,9 @@ module column_ctrl #(
               sel_d[slot] = 1'b1;
               strobe_low  = 1'b1;
             end
+            // SEL lets go on the edge that takes the decision, so the bus
+            // has fallen back before a checkpoint's reset pulse begins
             2'd2: begin
-              sel_d[slot]  = 1'b1;
               strobe_high  = 1'b1;
               strobe_low   = 1'b1;
               dec_high     = cmp;

@@ -126,7 +126,9 @@ xd_fr7 L_FR_N7 VSS VSS VDDD VDDD FR_N7 sky130_fd_sc_hd__buf_1
 * Lines to all eight pixels
 xd_rst  L_RST_N_PIX VSS VSS VDDD VDDD RST_N_PIX sky130_fd_sc_hd__buf_2
 xd_sh   L_SH_N      VSS VSS VDDD VDDD SH_N      sky130_fd_sc_hd__buf_2
-xd_dec  L_DEC       VSS VSS VDDD VDDD DEC       sky130_fd_sc_hd__buf_2
+* DEC sets all eight stores against their latches at once; a buf_2 sagged
+* to 0.46 V for 150 ns at sf_cold
+xd_dec  L_DEC       VSS VSS VDDD VDDD DEC       sky130_fd_sc_hd__buf_4
 
 * Core controls; each complement from the same logic bit
 xd_clk   L_CMP_CLK VSS VSS VDDD VDDD CMP_CLK sky130_fd_sc_hd__buf_1

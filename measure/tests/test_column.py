@@ -133,6 +133,24 @@ def test_select_recovery_before_the_pulse_is_not_a_fault():
     assert report["faults"]["release"] == 0
 
 
+def test_dec_sagging_under_a_write_that_lands_is_no_fault():
+    vectors = frame()
+    time_us = TIME / US
+    sag = (time_us > 20.26) & (time_us < 20.45)
+    vectors["v(xcol.dec)"] = np.where(sag, 0.45, vectors["v(xcol.dec)"])
+    assert analyse(vectors, CURRENTS, 1e-6)["faults"]["store"] == 0
+
+
+def test_reset_started_early_by_leakage_is_still_seen():
+    vectors = frame()
+    time_us = TIME / US
+    early = (time_us > 11.0) & (time_us < 11.75)
+    vectors["v(pd0)"] = np.where(early, VDD - 0.01, vectors["v(pd0)"])
+    report = analyse(vectors, CURRENTS, 1e-6)
+    assert report["pixels"][0]["resets_seen"] == 1
+    assert report["faults"]["exponent"] == 0
+
+
 def test_drooping_hold_is_a_readout_fault():
     vectors = frame()
     time_us = TIME / US

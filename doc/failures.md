@@ -60,3 +60,59 @@ port hung ngspice-45. Fix: the wrapper splits the outputs into a 32-bit and an
 The adc_bridge reports "unknown" between its thresholds, which the wrapper first
 passed on as a change, so each slow clock edge made two rising edges.
 Fix: the wrapper holds each input's last 0 or 1 while the bridge reports unknown.
+
+## Floating bus dragged the idle pixels
+With the sink disabled between windows the bus floated and crept up, the
+idle followers' sources followed it through their select devices' leakage,
+and M5's capacitance carried it onto FD. In the first full column run at tt a
+dark pixel's FD rose 49 mV over the frame and dim pixels about 20-30 mV, which
+the dark subtraction cannot remove (rebuild 17.9 %). A single pixel with its
+bus held low showed no drift, and with its bus floating 3.7 mV over 90 us.
+Fix: the sink clamps the bus to VSS while disabled (M9). Column at tt: the dark
+pixel moves 6.7 mV, rebuild 14.1 %.
+
+## Rebuild error of 14 % at tt
+After the bus clamp, the readout still adds offsets of a few millivolts that
+differ from pixel to pixel: the unexposed-level difference between the dark
+pixel and the dim pixels is 2 to 4 mV larger than their FD difference times
+the follower gain. On the 1.56 pA pixel's 25 mV that is -14 %. Tried:
+a 10 fF FD capacitor with a lower-charge follower (readout offset 273 mV down
+to about 60 mV), the bus clamp (17.9 % to 14.1 %), and, in a 160 us frame,
+releasing SEL a quarter slot early so that every pixel is selected from a low
+bus (no change, not kept). The row stays open with its figure.
+
+## Column transient over its CPU budget
+The full frame at tt took 11.6 min of CPU on one thread against a 5 min
+budget. Each clock edge is a breakpoint, after which ngspice restarts from a
+step of a few picoseconds, so an idle clock period costs about 40 time points
+at about five Newton iterations each. Tried: reltol 1e-3 with KLU (about a
+third of the time at 1e-4), device bypass (about a third less again), no
+maximum step (slower) and a 25 ns one (no change), and a clock source with
+tanh edges and no breakpoints (2.4 times fewer points, but the Icarus bridge
+then reports time reversals, which void the run; not kept).
+
+## DEC sagged while setting every store
+When all eight stores are set at once (after the transfer), DEC drives eight
+latches through their write devices. At sf_cold its buf_2 driver sagged to
+0.46 V for 150 ns; the stores still flipped within the pulse, but the column
+post read DEC at the middle of the pulse and counted eight store faults.
+Fix: DEC is driven by a buf_4, and the post takes the written value from DEC
+20 ns before WR rises, where the logic sets it up.
+
+## Bus step counted as a reset disturbance at ff_hot
+In slot 7 the bus rose to the selected pixel's level and fell back when SEL
+fell, on the same edge as the checkpoint's RST_N. Every idle pixel's FD
+follows the bus by about 6 mV at ff_hot (through the select's drain capacitance
+and the follower), up and then down again, so the down half landed inside the
+reset pulse and ten unmarked pixels were counted as moved by more than 5 mV.
+Fix: SEL falls on the edge that takes the decision (c2's rising edge), 250 ns
+before the reset pulse can begin.
+
+## Early reset of a marked pixel at fs_hot
+M1 is a thin-oxide PMOS whose leakage holds N12 at VDDA. At fs_hot that leakage
+(about 0.4 nA) already pulls a marked pixel's PD up through M2 in the microseconds
+between its slot and the checkpoint, so the rise seen during the reset pulse
+was under the 50 mV the post looked for, and two exponents were counted as
+faults although the pixels were reset and released as marked. The release
+stays exact. Fix in the post: a reset is seen from the pixel's level when its
+slot started, not from its level when RST_N falls.
