@@ -49,14 +49,15 @@ The first table holds the findings of the review before design.
      - SEL over c0-c1, strobe at c1's falling edge, CMP taken at c2's
        rising edge (where SEL falls), WR over c2's second half, DEC low at
        c3's falling edge (the order of case 2.1 below).
-     - store_faults within function_faults of the column bench: 0 at tt.
+     - store_faults within function_faults of the column bench: 0 at all
+       five corners.
    * - 4
      - Stores cleared after RST_N's release leave M2's channel charge on
        PD+FD (31-66 mV).
      - serious
      - Stores are cleared while RST_N is low; RST_N rises 250 ns later.
      - Column bench at tt prints each pixel's pedestal after the frame's
-       release: 9.6 to 10.2 mV. pixel_leak: 13.4 mV at ff_hot.
+       release: 9.3 to 9.8 mV. pixel_leak: 13.4 mV at ff_hot.
    * - 5
      - The threshold budget added the comparator's bus-referred offset at FD
        unscaled and left out follower-to-replica mismatch.
@@ -98,8 +99,9 @@ The first table holds the findings of the review before design.
      - The column transient may need 4.5-5.5 min a corner.
      - risk
      - Budget of 5 min kept and measured.
-     - Column transient at tt: 11.6 min of CPU (``signoff sim``, one
-       thread). Missed; see the failure notes.
+     - Column transient, one thread: 706 s at tt alone; 648 to 865 s a
+       corner with the five corners side by side. Missed; see the failure
+       notes.
 
 The second table holds the cases of the second reading.
 
@@ -120,21 +122,22 @@ The second table holds the cases of the second reading.
      - Strobe at c1's falling edge, WR over c2's second half, DEC back to 0 at
        c3's falling edge, so slot 7 is written before RST_N falls and DEC is
        0 for 125 ns before the clear. The 100 pA pixel sits in slot 7.
-     - Column bench at tt: store and release faults 0, every marked pixel
-       within 20 mV of VDDA at its release.
+     - Column bench at all five corners: store and release faults 0, every
+       marked pixel within 20 mV of VDDA at its release.
    * - 2.2
      - With the bench's photocurrents no pixel is judged near the threshold,
        so the 420 mV bound cannot fail.
      - serious
      - function_faults also counts every pixel that is 130 mV or more below
        its release level when its slot starts and is left unmarked.
-     - Counted at every corner the column runs. A short window-4 run with a
-       pixel placed at 130 mV has not been built.
+     - Counted at all five corners: 0. A short window-4 run with a pixel
+       placed at 130 mV has not been built (pending, window4_run).
    * - 2.3
      - Pixel 0 was selected on the edge that closes the shutter.
      - serious
      - Readout starts 1 us after SH_N rises.
-     - Logic timing; column bench at tt reads all eight pairs held.
+     - Logic timing; the column bench reads all eight pairs held at all five
+       corners.
    * - 2.4
      - No planned run checks DRC, LVS or the extracted core.
      - serious

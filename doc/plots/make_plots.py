@@ -2,9 +2,10 @@
 # make_plots.py       datasheet plots from a column bench run
 # ============================================================================
 
-# Generates doc/plots/column_frame_tt.png from the raw file that
-# `signoff sim signoff/column.toml column --corner tt` leaves in its run
-# folder. Needs matplotlib, which the tests do not.
+# Generates doc/plots/column_frame_tt.png from the raw file that the column
+# bench leaves in its run folder at tt: by default the one of
+# `signoff sim signoff/column.toml column --corner tt`, or the folder given.
+# Needs matplotlib, which the tests do not.
 
 import sys
 from pathlib import Path
@@ -23,8 +24,9 @@ RUN = Path("build/signoff/column.sim.column/spec/column/tt")
 
 
 def main():
-    vectors = read_raw(RUN / "column.raw")
-    currents = photocurrents((RUN / "run.sp").read_text())
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN
+    vectors = read_raw(run / "column.raw")
+    currents = photocurrents((run / "run.sp").read_text())
     time_us = vectors["time"] * 1e6
     figure, axis = plt.subplots(figsize=(7, 3.6), dpi=90)
     for pixel in sorted(currents, key=lambda p: -currents[p]):

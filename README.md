@@ -47,28 +47,46 @@ The blocks and their files are listed in the table below.
 ## 2. Results
 
 The table below gives each row of the specification with the worst figure
-over the corners run. Every figure is from the schematic netlists (kind models:
-xschem leaf netlists, hand-written parents, kit driver cells), run one bench at
-a time with `signoff sim signoff/column.toml BENCH` over the five corners of
-`signoff/column.limits.toml` (tt; ss, 1.62 V, 0 C; ff, 1.98 V, 70 C; sf, 1.62 V,
-0 C; fs, 1.62 V, 70 C). No layout is drawn yet, so no figure is from an
+over the corners run. Every figure is from the schematic netlists (xschem leaf
+netlists, hand-written parents, kit driver cells at transistor level), from one
+whole `signoff run signoff/column.toml` in a clean clone, over the five corners
+of `signoff/column.limits.toml` (tt; ss, 1.62 V, 0 C; ff, 1.98 V, 70 C; sf,
+1.62 V, 0 C; fs, 1.62 V, 70 C). It ended SIGNOFF OPEN. No layout is drawn yet, so no figure is from an
 extracted netlist, although the specification holds rebuild, swing, settling
 and INL to the extracted core.
 
 | Row | Limit | Figure | Corner of the figure | Bench | State |
 |---|---|---|---|---|---|
 | function_tt | 0 faults | 0 | tt | column | met |
-| function | 0 faults | CORNER_FUNCTION | every corner | column | CORNER_FUNCTION_STATE |
-| rebuild | <= 7 % | REBUILD | REBUILD_CORNER | column | open |
+| function | 0 faults | 0 | all five corners | column | met |
+| rebuild | <= 7 % | 10.9 % (tt 10.5 %) | ss_cold | column | open |
 | swing | >= 0.5 V | 0.588 V | sf_cold | swing | met |
 | settle | <= 1 mV | 0.083 mV | fs_hot | settle | met |
 | inl | <= 1 % | 0.68 % | sf_cold | inl | met |
 | offset | sigma <= 10 mV | 2.81 mV | tt, 40 samples | offset | met |
-| power | <= 11 uW | 0.76 uW | tt | column | met |
-| power_stretch | <= 5 uW | 0.76 uW | tt | column | met |
+| power | <= 11 uW | 0.74 uW | tt | column | met |
+| power_stretch | <= 5 uW | 0.74 uW | tt | column | met |
 | model | <= 2 % | not built | | | open |
 | logic_bench, logic_reset | 0 | not built | | | open |
 | flow rows | 0 violations, slack >= 0 | not built | | | open |
+
+The column transient at tt gives each pixel as below (same run).
+
+| Pixel | Photocurrent | EXP | Mantissa (mV) | Rebuilt (mV) | Error after gain (%) |
+|---|---|---|---|---|---|
+| 0 | 50 pA | 3 | 188.65 | 1015.09 | 6.52 |
+| 1 | dark | 0 | 61.77 | | |
+| 2 | 25 pA | 2 | 183.78 | 488.07 | 2.43 |
+| 3 | 1.5625 pA | 0 | 88.43 | 26.67 | -10.45 |
+| 4 | 12.5 pA | 1 | 181.80 | 240.07 | 0.77 |
+| 5 | 3.125 pA | 0 | 117.37 | 55.60 | -6.65 |
+| 6 | 6.25 pA | 0 | 179.23 | 117.46 | -1.39 |
+| 7 | 100 pA | 4 | 188.42 | 2026.36 | 6.32 |
+
+![One frame at tt](doc/plots/column_frame_tt.png)
+
+The plot shows each floating diffusion over the same frame at tt, drawn by
+`doc/plots/make_plots.py` from that run's raw file.
 
 Open rows and parts stand in `signoff/pending`. The rebuild error comes from
 readout offsets of a few millivolts that differ from pixel to pixel; the

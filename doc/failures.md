@@ -79,11 +79,13 @@ the follower gain. On the 1.56 pA pixel's 25 mV that is -14 %. Tried:
 a 10 fF FD capacitor with a lower-charge follower (readout offset 273 mV down
 to about 60 mV), the bus clamp (17.9 % to 14.1 %), and, in a 160 us frame,
 releasing SEL a quarter slot early so that every pixel is selected from a low
-bus (no change, not kept). The row stays open with its figure.
+bus (no change, not kept). With SEL released at the decision edge (below) the
+whole run gave 10.5 % at tt and 10.9 % at ss_cold. The row stays open with its
+figure.
 
 ## Column transient over its CPU budget
-The full frame at tt took 11.6 min of CPU on one thread against a 5 min
-budget. Each clock edge is a breakpoint, after which ngspice restarts from a
+The full frame at tt took 706 s on one thread against a 5 min budget, and 648
+to 865 s a corner with the five corners side by side. Each clock edge is a breakpoint, after which ngspice restarts from a
 step of a few picoseconds, so an idle clock period costs about 40 time points
 at about five Newton iterations each. Tried: reltol 1e-3 with KLU (about a
 third of the time at 1e-4), device bypass (about a third less again), no
