@@ -82,8 +82,9 @@ The first table holds the findings of the review before design.
        oxide so that its leakage holds N12 at VDDA; a 10 fF MIM capacitor on
        FD.
      - pixel_leak at ff_hot: pixel devices 0.033 pA into PD+FD (budget
-       0.05 pA), FD drift 0.04 mV over 32 us (budget 1 mV), store writes 0
-       faults.
+       0.05 pA), store writes 0 faults. FD drift over 32 us of hold: 0.04 mV
+       before the sink's bus clamp, 4.6 mV with it (budget 1 mV): open, see
+       the failure notes.
    * - 8
      - A 4 mV INL near the top of the bus is 5.7 % of the dimmest pixel.
      - minor

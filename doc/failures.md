@@ -118,3 +118,14 @@ was under the 50 mV the post looked for, and two exponents were counted as
 faults although the pixels were reset and released as marked. The release
 stays exact. Fix in the post: a reset is seen from the pixel's level when its
 slot started, not from its level when RST_N falls.
+
+## FD hold drift at ff_hot after the bus clamp
+With the bus clamp in the sink, the pixel_leak bench at ff_hot shows 4.6 mV of
+FD drift over 32 us of hold, against 0.04 mV before the clamp and a 1 mV
+budget. In that bench the sink is disabled, so the bus is clamped, until the
+hold begins; then a second pixel lifts the bus to about 1 V and the held
+pixel's FD creeps up while its idle follower recovers from the clamped bus.
+The column's readout follows the same order (bus clamped from the last
+checkpoint until the transfer), so this drift is one candidate for the
+pixel-to-pixel readout offsets above. Tried: a standard-Vt select, which left
+2.96 mV of drift and raised INL at ss_cold to 3.3 % (not kept). Open.
