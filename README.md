@@ -51,9 +51,9 @@ over the corners run. Every figure is from the schematic netlists (xschem leaf
 netlists, hand-written parents, kit driver cells at transistor level), from one
 whole `signoff run signoff/column.toml` in a clean clone, over the five corners
 of `signoff/column.limits.toml` (tt; ss, 1.62 V, 0 C; ff, 1.98 V, 70 C; sf,
-1.62 V, 0 C; fs, 1.62 V, 70 C). It ended SIGNOFF OPEN. No layout is drawn yet, so no figure is from an
-extracted netlist, although the specification holds rebuild, swing, settling
-and INL to the extracted core.
+1.62 V, 0 C; fs, 1.62 V, 70 C). It ended SIGNOFF OPEN. No layout is drawn
+yet, so no figure is from an extracted netlist, although the specification
+holds rebuild, swing, settling and INL to the extracted core.
 
 | Row | Limit | Figure | Corner of the figure | Bench | State |
 |---|---|---|---|---|---|
