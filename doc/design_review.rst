@@ -9,8 +9,10 @@ The plan was examined before design with only the requirements and the plan
 at hand, by concrete failing cases and hand calculation, and a second time by
 reading the plan against the specification. Each finding below gives the failing case, its severity, the fix taken into the
 design and the run or test that covers it. Figures come from the schematic
-netlists, run through ``signoff sim signoff/column.toml BENCH --corner C`` on
-the design as committed with this table, unless the row says otherwise.
+netlists. Those of the specification's rows come from the whole
+``signoff run signoff/column.toml`` of commit d9379b8; those of the block
+benches (pixel_dc, pixel_leak, latch_decide, and inl's near-reset figure) from
+``signoff sim signoff/column.toml BENCH --corner C`` on the same netlists.
 
 The first table holds the findings of the review before design.
 
@@ -32,7 +34,8 @@ The first table holds the findings of the review before design.
        50 mV at ss_cold); follower W/L 2; S/H gates are lvt devices.
      - pixel_dc at ss_cold: bus at FD = vdd 0.890 V, gain 0.849 at 60 mV below
        reset against 0.870 lower down. swing at ss_cold: 0.602 V. Planted
-       fault ``select_min_width`` (W/L 2.8) drops swing at ss_cold to 0.383 V.
+       fault ``select_min_width`` (W/L 2.8) drops swing at ss_cold to 0.383 V
+       (swing bench on a patched copy), and the whole run catches it.
    * - 2
      - Matching-sized PMOS diode loads put the preamp's output common mode at
        0.35-0.64 V at ss_cold; the StrongARM's inputs then barely conduct.
@@ -57,7 +60,7 @@ The first table holds the findings of the review before design.
      - serious
      - Stores are cleared while RST_N is low; RST_N rises 250 ns later.
      - Column bench at tt prints each pixel's pedestal after the frame's
-       release: 9.3 to 9.8 mV. pixel_leak: 13.4 mV at ff_hot.
+       release: 9.3 to 9.8 mV. pixel_leak: 13.8 mV at ff_hot.
    * - 5
      - The threshold budget added the comparator's bus-referred offset at FD
        unscaled and left out follower-to-replica mismatch.
@@ -100,9 +103,9 @@ The first table holds the findings of the review before design.
      - The column transient may need 4.5-5.5 min a corner.
      - risk
      - Budget of 5 min kept and measured.
-     - Column transient, one thread: 706 s at tt alone; 648 to 865 s a
-       corner with the five corners side by side. Missed; see the failure
-       notes.
+     - Column transient, one thread: 706 s at tt alone under ``signoff
+       sim``; 623 to 781 s a corner with the five corners side by side in the
+       whole run. Missed; see the failure notes.
 
 The second table holds the cases of the second reading.
 

@@ -25,6 +25,14 @@ def pulses(intervals, low=0.0, high=VDD):
     return np.interp(TIME, points_t, points_v)
 
 
+def shifted(vectors, name, start_us, end_us, step):
+    """vectors with name moved by step over [start_us, end_us]."""
+    time_us = TIME / US
+    inside = (time_us > start_us) & (time_us < end_us)
+    vectors[name] = vectors[name] + step * inside
+    return vectors
+
+
 def frame(slot_write_taken=True, readout_exp=1, slope=SLOPE, drift=0.0):
     vectors = {"time": TIME.copy(), "v(vdda)": np.full_like(TIME, VDD)}
     vectors["v(xcol.rst_n_pix)"] = VDD - pulses([(2.0, 3.25), (11.75, 12.25), (20.25, 29.0)])
@@ -116,21 +124,13 @@ def test_mantissa_over_limit_is_a_fault():
 
 
 def test_unmarked_pixel_pushed_by_the_pulse_is_a_fault():
-    vectors = frame()
-    time_us = TIME / US
-    kick = (time_us > 12.0) & (time_us < 20.0)
-    vectors["v(pd1)"] = vectors["v(pd1)"] - 0.008 * kick
-    report = analyse(vectors, CURRENTS, 1e-6)
-    assert report["faults"]["release"] == 1
+    vectors = shifted(frame(), "v(pd1)", 12.0, 20.0, -0.008)
+    assert analyse(vectors, CURRENTS, 1e-6)["faults"]["release"] == 1
 
 
 def test_select_recovery_before_the_pulse_is_not_a_fault():
-    vectors = frame()
-    time_us = TIME / US
-    selected = (time_us > 10.75) & (time_us < 11.75)
-    vectors["v(pd1)"] = vectors["v(pd1)"] - 0.03 * selected
-    report = analyse(vectors, CURRENTS, 1e-6)
-    assert report["faults"]["release"] == 0
+    vectors = shifted(frame(), "v(pd1)", 10.75, 11.75, -0.03)
+    assert analyse(vectors, CURRENTS, 1e-6)["faults"]["release"] == 0
 
 
 def test_dec_sagging_under_a_write_that_lands_is_no_fault():

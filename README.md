@@ -85,8 +85,9 @@ The column transient at tt gives each pixel as below (same run).
 
 ![One frame at tt](doc/plots/column_frame_tt.png)
 
-The plot shows each floating diffusion over the same frame at tt, drawn by
-`doc/plots/make_plots.py` from that run's raw file.
+The plot shows each floating diffusion over one frame at tt, drawn by
+`doc/plots/make_plots.py` from the tt column run of the whole run on commit
+1a06327, whose figures match the table's to the last digit.
 
 Open rows and parts stand in `signoff/pending`. The rebuild error comes from
 readout offsets of a few millivolts that differ from pixel to pixel; the

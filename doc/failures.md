@@ -84,8 +84,9 @@ whole run gave 10.5 % at tt and 10.9 % at ss_cold. The row stays open with its
 figure.
 
 ## Column transient over its CPU budget
-The full frame at tt took 706 s on one thread against a 5 min budget, and 648
-to 865 s a corner with the five corners side by side. Each clock edge is a breakpoint, after which ngspice restarts from a
+The full frame at tt took 706 s on one thread under `signoff sim` against a
+5 min budget, and 623 to 781 s a corner with the five corners side by side in
+the whole `signoff run` of commit d9379b8. Each clock edge is a breakpoint, after which ngspice restarts from a
 step of a few picoseconds, so an idle clock period costs about 40 time points
 at about five Newton iterations each. Tried: reltol 1e-3 with KLU (about a
 third of the time at 1e-4), device bypass (about a third less again), no
