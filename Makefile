@@ -11,12 +11,12 @@ export TMPDIR := /tmp
 
 CELLS      := pixel sink preamp latch cds_sh
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-DRIVERS    := inv_1 inv_2 buf_1 buf_2 buf_4
+DRIVERS    := inv_1 inv_2 inv_4 buf_1 buf_2
 RTL        := $(wildcard rtl/*.sv)
 
 .PHONY: all setup netlists drivers rtl test signoff check column clean
 
-all: netlists drivers rtl
+all: netlists drivers rtl layout
 
 # ----------------------------------------------------------------------------
 # Set-up: Python packages, and the tools the flow calls
@@ -58,11 +58,46 @@ build/spice/drivers.spice: $(STDCELLS) Makefile
 # ----------------------------------------------------------------------------
 # Sequencing logic for d_cosim
 # ----------------------------------------------------------------------------
-rtl: build/rtl/column_cosim.vvp
+rtl: build/rtl/column_cosim.vvp build/rtl/column_window4.vvp
 
 build/rtl/column_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s column_cosim $(RTL)
+
+# Window-4 bench only: the frame's release stands for checkpoint 3's
+# (560 us of 2560 cycles skipped) and every pixel starts with exponent 3
+build/rtl/column_window4.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -P column_cosim.SKIP_CYCLES=2240 -P column_cosim.START_EXPONENT=3 \
+	  -o $@ -s column_cosim $(RTL)
+
+# ----------------------------------------------------------------------------
+# Core layout from Magic, and the core's schematic for LVS
+# ----------------------------------------------------------------------------
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_LEAVES := preamp latch sink cds_sh
+PYTHON_EXE  ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/layout/core.gds build/layout/core.spice
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >core.log 2>&1
+	@! grep -i 'error' $(@D)/core.log || { echo "magic failed, see $(@D)/core.log"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# The estimated wire loads (Cw...) are left out: the extraction replaces them
+build/layout/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/comparator.sp spice/core.sp
+	@mkdir -p $(@D)
+	grep -hv '^Cw' $^ > $@
+
+layout-plot: doc/plots/core_layout.png
+
+doc/plots/core_layout.png: build/layout/core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -72,14 +107,40 @@ test: setup
 
 signoff: all
 	signoff run signoff/column.toml
+	signoff run signoff/core.toml
 
 check: setup all test signoff
 
 COLUMN_RUN := build/signoff/column.sim.column/spec/column/tt
 
+# signoff sim exits non-zero while a row is missed; the table and each row's
+# state are printed all the same, and a run that wrote no figures still fails
 column: setup all
-	signoff sim signoff/column.toml column --corner tt
+	@mkdir -p build
+	signoff sim signoff/column.toml column --corner tt | tee build/column_tt.log
 	$(PYTHON) measure/column_table.py $(COLUMN_RUN)/post.log
+	@grep '^row ' build/column_tt.log
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS_CONFIG  := benches/crossings.toml
+CROSSINGS_RUNS    := build/crossings
+CROSSINGS_BENCHES := pixel_dc pixel_leak settle swing latch_decide history
+CROSSINGS_CORNERS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+
+.PHONY: crossings
+
+# Two runs at a time. A run that misses a row or fails still leaves its log,
+# and the table then marks the row, so each run's own exit is not used.
+crossings: setup all
+	@rm -rf $(CROSSINGS_RUNS) && mkdir -p $(CROSSINGS_RUNS)
+	@for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS_CORNERS); do \
+	  echo $$bench $$corner; done; done | xargs -P 2 -L 1 sh -c \
+	  'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --out $(CROSSINGS_RUNS)/$$0.$$1 \
+	   > $(CROSSINGS_RUNS)/$$0.$$1.log 2>&1; echo "$$0 at $$1 done"'
+	$(PYTHON) measure/crossings.py $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md \
+	  --benches $(CROSSINGS_BENCHES)
 
 clean:
 	rm -rf build

@@ -73,10 +73,10 @@ Cvalid    VALID  0  5f
 .save v(vs) v(vr) v(exp0) v(exp1) v(exp2) v(pix0) v(pix1) v(pix2) v(valid)
 .save v(vdda) i(vdda) i(vbias)
 
-* Each clock edge costs about 20 time points. At the default reltol, with KLU
-* and device bypass, the run takes about a third of its time at 1e-4, and a
-* dark pixel's drift over 30 us agreed within 0.6 mV between the two.
-.options reltol=1e-3 klu bypass=1
+* Each clock edge costs about 20 time points. reltol 1e-3 is recorded against
+* 1e-4 in doc/tolerances.md. Device bypass stays off: it skips the slow ramps
+* of integrating pixels and relaxing followers.
+.options reltol=1e-3 klu
 .tran 2n 684u 0 50n
 
 .control

@@ -17,7 +17,7 @@
 
 Vdda  VDDA  0  pwl(0 0 {t_ramp} {vdd})
 Vib   VIB   0  pwl(0 0 {t_ramp} {vdd})
-xbias IB_SINK NC_B VIB 0 bench_bias iref=1.5u
+xbias IB_SINK IB_AMP VIB 0 bench_bias iref=1.5u
 
 * Store set, reset, release at t_rel, expose, close, read
 Vdec  DEC_S  0  pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
@@ -44,10 +44,22 @@ xpix6  PD6 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
 xpix7  PD7 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
 Cw_bus BUS 0 20f
 
-xsink  BUS IB_SINK EN VDDA 0 sink
-xcds   BUS SHS SHS_N SHR SHR_N VS VR VDDA 0 cds_sh
+* Comparator idle: preamplifier off, clock low
+Vthr   VTHR_SRC  0  pwl(0 0 {t_ramp} {vdd-1.05})
+Rthr   VTHR_SRC  VTHR  1k
+Rena   0  ENA_I  1k
+xena   ENA_I  0 0 VDDA VDDA EN_AMP  sky130_fd_sc_hd__buf_1
+Rclk   0  CLK_I  1k
+xclk   CLK_I  0 0 VDDA VDDA CMP_CLK sky130_fd_sc_hd__buf_1
+
+* The core as one cell
+xcore  BUS VTHR CMP_CLK EN_AMP IB_AMP EN IB_SINK SHS SHS_N SHR SHR_N
++ CMP CMP_N VS VR VDDA 0 core
+
+* Next stages
 Cadc_s VS 0 20f
 Cadc_r VR 0 20f
+xcmp   CMP 0 0 VDDA VDDA CMP_B sky130_fd_sc_hd__buf_1
 
 .save v(vs) v(vr)
 

@@ -7,6 +7,7 @@
 .include $ROOT/benches/bias.sp
 .include $ROOT/benches/pixel_drive.sp
 .include $ROOT/build/spice/drivers.spice
+.include $ROOT/build/xschem/pixel.spice
 
 .param t_ramp = 2u
 .param t_down = 21u
@@ -14,7 +15,11 @@
 
 Vdda  VDDA  0  pwl(0 0 {t_ramp} {vdd})
 Vib   VIB   0  pwl(0 0 {t_ramp} {vdd})
-xbias IB_SINK NC_B VIB 0 bench_bias iref=1.5u
+xbias IB_SINK IB_AMP VIB 0 bench_bias iref=1.5u
+
+* Threshold through its source resistance
+Vthr  VTHR_SRC  0  pwl(0 0 {t_ramp} {vdd-1.05})
+Rthr  VTHR_SRC  VTHR  1k
 
 * Pixel 1 integrates 9 us at 2 nA (full swing), pixel 0 stays dark;
 * then the bus steps from pixel 0 to pixel 1 and back
@@ -31,6 +36,12 @@ xdrive DEC_S WR_S RST_S SH_S SEL0_S VDDA SHS_S 0 EN_S
 Rsel1 SEL1_S SEL1_I 1k
 xsel1 SEL1_I 0 0 VDDA VDDA SEL1 sky130_fd_sc_hd__buf_1
 
+* Comparator idle through readout: preamplifier off, clock low
+Rena  0  ENA_I  1k
+xena  ENA_I  0 0 VDDA VDDA EN_AMP  sky130_fd_sc_hd__buf_1
+Rclk  0  CLK_I  1k
+xclk  CLK_I  0 0 VDDA VDDA CMP_CLK sky130_fd_sc_hd__buf_1
+
 * Eight pixels on the bus
 xpd0   PD0 0 photodiode iph=0
 xpd1   PD1 0 photodiode iph=2n
@@ -44,10 +55,14 @@ xpix6  PD6 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
 xpix7  PD7 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
 Cw_bus BUS 0 20f
 
-xsink  BUS IB_SINK EN VDDA 0 sink
-xcds   BUS SHS SHS_N SHR SHR_N VS VR VDDA 0 cds_sh
+* The core as one cell
+xcore  BUS VTHR CMP_CLK EN_AMP IB_AMP EN IB_SINK SHS SHS_N SHR SHR_N
++ CMP CMP_N VS VR VDDA 0 core
+
+* Next stages
 Cadc_s VS 0 20f
 Cadc_r VR 0 20f
+xcmp   CMP 0 0 VDDA VDDA CMP_B sky130_fd_sc_hd__buf_1
 
 .save v(bus) v(vs)
 .tran 2n 31u 0 20n

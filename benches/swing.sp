@@ -11,7 +11,7 @@
 
 Vdda   VDDA  0  pwl(0 0 {t_ramp} {vdd})
 Vib    VIB   0  pwl(0 0 {t_ramp} {vdd})
-xbias  IB_SINK NC_B VIB 0 bench_bias iref=1.5u
+xbias  IB_SINK IB_AMP VIB 0 bench_bias iref=1.5u
 
 * Controls through kit buffers: pixel selected and sink awake first, then
 * store set, reset, release at 5.2 us and integrate
@@ -43,11 +43,22 @@ xpix6  PD6 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
 xpix7  PD7 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
 Cw_bus BUS 0 20f
 
-* Sink and sample-and-hold, signal side tracking
-xsink  BUS IB_SINK EN VDDA 0 sink
-xcds   BUS VDDA 0 0 VDDA VS VR VDDA 0 cds_sh
+* Comparator idle: preamplifier off, clock low
+Vthr   VTHR_SRC  0  pwl(0 0 {t_ramp} {vdd-1.05})
+Rthr   VTHR_SRC  VTHR  1k
+Rena   0  ENA_I  1k
+xena   ENA_I  0 0 VDDA VDDA EN_AMP  sky130_fd_sc_hd__buf_1
+Rclk   0  CLK_I  1k
+xclk   CLK_I  0 0 VDDA VDDA CMP_CLK sky130_fd_sc_hd__buf_1
+
+* The core as one cell, signal side tracking
+xcore  BUS VTHR CMP_CLK EN_AMP IB_AMP EN IB_SINK VDDA 0 0 VDDA
++ CMP CMP_N VS VR VDDA 0 core
+
+* Next stages
 Cadc_s VS 0 20f
 Cadc_r VR 0 20f
+xcmp   CMP 0 0 VDDA VDDA CMP_B sky130_fd_sc_hd__buf_1
 
 .save v(xpix0.fd) v(bus) v(vs) v(vdda)
 .tran 5n 40u 0 20n

@@ -9,6 +9,8 @@
 // hangs the run.
 // An adc_bridge gives 'x' between in_low and in_high; 0 -> x -> 1 would be two
 // rising edges, so each input holds its last 0 or 1 instead.
+// The column's buffers are kit inverters, half the transistors of a buffer in
+// the column transient, so every bit crosses the bridges inverted.
 
 `timescale 1ns / 1ps
 
@@ -16,6 +18,11 @@ module column_cosim #(
   parameter int N_PIX    = 8,
   parameter int N_WDR    = 4,
   parameter int T_CYCLES = 2560,
+  // A short bench starts the frame late: the release stands for checkpoint
+  // k's (SKIP_CYCLES = T_CYCLES - T_CYCLES/2^k) and every pixel starts with
+  // exponent START_EXPONENT. Both are 0 in the product.
+  parameter int SKIP_CYCLES    = 0,
+  parameter int START_EXPONENT = 0,
   localparam int PIX_W = $clog2(N_PIX),
   localparam int EXP_W = $clog2(N_WDR + 1)
 ) (
@@ -34,9 +41,12 @@ module column_cosim #(
   always @(digital_in)
     for (int b = 0; b < 4; b++)
       if (digital_in[b] === 1'b0 || digital_in[b] === 1'b1)
-        held[b] = digital_in[b];
+        held[b] = !digital_in[b];
 
-  column_ctrl #(.N_PIX(N_PIX), .N_WDR(N_WDR), .T_CYCLES(T_CYCLES)) u_ctrl (
+  column_ctrl #(
+    .N_PIX(N_PIX), .N_WDR(N_WDR), .T_CYCLES(T_CYCLES),
+    .SKIP_CYCLES(SKIP_CYCLES), .START_EXPONENT(START_EXPONENT)
+  ) u_ctrl (
     .clk(held[0]), .rst_n(held[1]), .start(held[2]), .cmp(held[3]),
     .sel, .wr, .fr_n, .rst_n_pix, .sh_n, .dec, .cmp_clk, .shs, .shr,
     .en_sink, .en_amp, .exp, .pix, .valid
@@ -45,21 +55,21 @@ module column_cosim #(
   // Index order: bit 0 of each bus first
   always_comb begin
     for (int i = 0; i < N_PIX; i++) begin
-      drive[i]           = sel[i];
-      drive[N_PIX + i]   = wr[i];
-      drive[2*N_PIX + i] = fr_n[i];
+      drive[i]           = !sel[i];
+      drive[N_PIX + i]   = !wr[i];
+      drive[2*N_PIX + i] = !fr_n[i];
     end
-    drive[3*N_PIX + 0] = rst_n_pix;
-    drive[3*N_PIX + 1] = sh_n;
-    drive[3*N_PIX + 2] = dec;
-    drive[3*N_PIX + 3] = cmp_clk;
-    drive[3*N_PIX + 4] = shs;
-    drive[3*N_PIX + 5] = shr;
-    drive[3*N_PIX + 6] = en_sink;
-    drive[3*N_PIX + 7] = en_amp;
-    for (int i = 0; i < EXP_W; i++) readout[i] = exp[i];
-    for (int i = 0; i < PIX_W; i++) readout[EXP_W + i] = pix[i];
-    readout[EXP_W + PIX_W] = valid;
+    drive[3*N_PIX + 0] = !rst_n_pix;
+    drive[3*N_PIX + 1] = !sh_n;
+    drive[3*N_PIX + 2] = !dec;
+    drive[3*N_PIX + 3] = !cmp_clk;
+    drive[3*N_PIX + 4] = !shs;
+    drive[3*N_PIX + 5] = !shr;
+    drive[3*N_PIX + 6] = !en_sink;
+    drive[3*N_PIX + 7] = !en_amp;
+    for (int i = 0; i < EXP_W; i++) readout[i] = !exp[i];
+    for (int i = 0; i < PIX_W; i++) readout[EXP_W + i] = !pix[i];
+    readout[EXP_W + PIX_W] = !valid;
   end
 
 endmodule

@@ -10,6 +10,8 @@ module column_ctrl #(
   parameter int N_PIX    = 8,
   parameter int N_WDR    = 4,        // <= 4 with this window timing
   parameter int T_CYCLES = 2560,     // integration T in clock cycles
+  parameter int SKIP_CYCLES    = 0,  // short benches only: 0 in the product
+  parameter int START_EXPONENT = 0,  // short benches only: 0 in the product
   localparam int PIX_W = $clog2(N_PIX),
   localparam int EXP_W = $clog2(N_WDR + 1)
 ) (
@@ -70,7 +72,8 @@ module column_ctrl #(
   logic [READOUT_W-1:0]       next_count;
 
   timebase #(
-    .N_PIX(N_PIX), .N_WDR(N_WDR), .T_CYCLES(T_CYCLES), .PREAMBLE(PREAMBLE)
+    .N_PIX(N_PIX), .N_WDR(N_WDR), .T_CYCLES(T_CYCLES), .PREAMBLE(PREAMBLE),
+    .SKIP_CYCLES(SKIP_CYCLES)
   ) u_timebase (
     .clk, .rst_n(reset_n), .start(start_sync[1]),
     .next_run, .next_cycle, .next_window, .next_k, .next_phase,
@@ -82,7 +85,9 @@ module column_ctrl #(
   logic [N_PIX-1:0][EXP_W-1:0] exp_value;
   logic [N_PIX-1:0]           marked;
 
-  exp_regs #(.N_PIX(N_PIX), .N_WDR(N_WDR)) u_exp_regs (
+  exp_regs #(
+    .N_PIX(N_PIX), .N_WDR(N_WDR), .START_EXPONENT(START_EXPONENT)
+  ) u_exp_regs (
     .clk, .rst_n(reset_n), .clear, .mark, .pixel(mark_pixel),
     .decision(cmp), .checkpoint, .exp_value, .marked
   );

@@ -5,6 +5,7 @@
 module exp_regs #(
   parameter int N_PIX = 8,
   parameter int N_WDR = 4,
+  parameter int START_EXPONENT = 0,  // short benches only: 0 in the product
   localparam int PIX_W = $clog2(N_PIX),
   localparam int EXP_W = $clog2(N_WDR + 1)
 ) (
@@ -24,7 +25,7 @@ module exp_regs #(
       exp_value <= '0;
       marked    <= '0;
     end else if (clear) begin
-      exp_value <= '0;
+      exp_value <= {N_PIX{EXP_W'(START_EXPONENT)}};
       marked    <= '0;
     end else if (checkpoint) begin
       for (int i = 0; i < N_PIX; i++)

@@ -13,6 +13,7 @@ module timebase #(
   parameter int N_WDR    = 4,
   parameter int T_CYCLES = 2560,
   parameter int PREAMBLE = 5,
+  parameter int SKIP_CYCLES = 0,     // short benches only: 0 in the product
   localparam int WINDOW_LAST = 4 * N_PIX + 4,                   // checkpoint cycle
   localparam int READOUT_LAST = 16 * N_PIX + 3,
   localparam int FRAME = PREAMBLE + T_CYCLES + READOUT_LAST + 1,
@@ -40,6 +41,17 @@ module timebase #(
     return PREAMBLE + T_CYCLES - (T_CYCLES >> k) - WINDOW_LAST;
   endfunction
 
+  // Windows that a short bench's skip passes over
+  function automatic int windows_skipped();
+    int count = 0;
+    for (int j = 1; j <= N_WDR; j++)
+      if (SKIP_CYCLES != 0 && window_open(j) <= PREAMBLE + SKIP_CYCLES)
+        count++;
+    return count;
+  endfunction
+
+  localparam int SKIPPED_WINDOWS = windows_skipped();
+
   logic                 run;
   logic [FRAME_W-1:0]   cycle;
   logic                 window;
@@ -48,17 +60,25 @@ module timebase #(
   logic                 readout;
   logic [READOUT_W-1:0] count;
   logic                 opening;
+  logic                 skipping;
 
-  // Frame counter; frames run back to back while start is high
+  // Frame counter; frames run back to back while start is high. A short
+  // bench skips SKIP_CYCLES after the frame's release, so that the release
+  // stands for checkpoint k's: SKIP_CYCLES must be T_CYCLES - T_CYCLES/2^k,
+  // or the skip ends inside a window.
   always_comb begin
     next_run   = run;
     next_cycle = cycle + 1'b1;
+    skipping   = 1'b0;
     if (!run) begin
       next_run   = start;
       next_cycle = '0;
     end else if (cycle == FRAME_W'(FRAME - 1)) begin
       next_run   = start;
       next_cycle = '0;
+    end else if (SKIP_CYCLES != 0 && cycle == FRAME_W'(PREAMBLE)) begin
+      next_cycle = FRAME_W'(PREAMBLE + 1 + SKIP_CYCLES);
+      skipping   = 1'b1;
     end
   end
 
@@ -80,6 +100,10 @@ module timebase #(
     end else if (opening) begin
       next_window = 1'b1;
       next_k      = k + 1'b1;
+      next_phase  = '0;
+    end else if (skipping) begin
+      next_window = 1'b0;
+      next_k      = K_W'(SKIPPED_WINDOWS);
       next_phase  = '0;
     end else if (!window || phase == WINDOW_W'(WINDOW_LAST)) begin
       next_window = 1'b0;

@@ -65,12 +65,12 @@ Cw_shr      SHR        VSS  5f
 Cw_shrn     SHR_N      VSS  5f
 
 * ----------------------------------------------------------------------------
-* Input buffers into the logic
+* Input inverters into the logic
 * ----------------------------------------------------------------------------
-xin_clk   CLK   VSS VSS VDDD VDDD CLK_B   sky130_fd_sc_hd__buf_2
-xin_rst   RST_N VSS VSS VDDD VDDD RST_N_B sky130_fd_sc_hd__buf_1
-xin_start START VSS VSS VDDD VDDD START_B sky130_fd_sc_hd__buf_1
-xin_cmp   CMP   VSS VSS VDDD VDDD CMP_B   sky130_fd_sc_hd__buf_1
+xin_clk   CLK   VSS VSS VDDD VDDD CLK_B   sky130_fd_sc_hd__inv_2
+xin_rst   RST_N VSS VSS VDDD VDDD RST_N_B sky130_fd_sc_hd__inv_1
+xin_start START VSS VSS VDDD VDDD START_B sky130_fd_sc_hd__inv_1
+xin_cmp   CMP   VSS VSS VDDD VDDD CMP_B   sky130_fd_sc_hd__inv_1
 
 aadc [CLK_B RST_N_B START_B CMP_B] [clk_d rst_n_d start_d cmp_d] column_a2d
 
@@ -97,56 +97,58 @@ adac [sel_d0 sel_d1 sel_d2 sel_d3 sel_d4 sel_d5 sel_d6 sel_d7
 
 * ----------------------------------------------------------------------------
 * Drivers, kit cells on VDDD
+* Inverters, not buffers: half the transistors in a run that evaluates every
+* device at every time point. The logic hands each driver its complement.
 * ----------------------------------------------------------------------------
-xd_sel0 L_SEL0 VSS VSS VDDD VDDD SEL0 sky130_fd_sc_hd__buf_1
-xd_sel1 L_SEL1 VSS VSS VDDD VDDD SEL1 sky130_fd_sc_hd__buf_1
-xd_sel2 L_SEL2 VSS VSS VDDD VDDD SEL2 sky130_fd_sc_hd__buf_1
-xd_sel3 L_SEL3 VSS VSS VDDD VDDD SEL3 sky130_fd_sc_hd__buf_1
-xd_sel4 L_SEL4 VSS VSS VDDD VDDD SEL4 sky130_fd_sc_hd__buf_1
-xd_sel5 L_SEL5 VSS VSS VDDD VDDD SEL5 sky130_fd_sc_hd__buf_1
-xd_sel6 L_SEL6 VSS VSS VDDD VDDD SEL6 sky130_fd_sc_hd__buf_1
-xd_sel7 L_SEL7 VSS VSS VDDD VDDD SEL7 sky130_fd_sc_hd__buf_1
-xd_wr0 L_WR0 VSS VSS VDDD VDDD WR0 sky130_fd_sc_hd__buf_1
-xd_wr1 L_WR1 VSS VSS VDDD VDDD WR1 sky130_fd_sc_hd__buf_1
-xd_wr2 L_WR2 VSS VSS VDDD VDDD WR2 sky130_fd_sc_hd__buf_1
-xd_wr3 L_WR3 VSS VSS VDDD VDDD WR3 sky130_fd_sc_hd__buf_1
-xd_wr4 L_WR4 VSS VSS VDDD VDDD WR4 sky130_fd_sc_hd__buf_1
-xd_wr5 L_WR5 VSS VSS VDDD VDDD WR5 sky130_fd_sc_hd__buf_1
-xd_wr6 L_WR6 VSS VSS VDDD VDDD WR6 sky130_fd_sc_hd__buf_1
-xd_wr7 L_WR7 VSS VSS VDDD VDDD WR7 sky130_fd_sc_hd__buf_1
-xd_fr0 L_FR_N0 VSS VSS VDDD VDDD FR_N0 sky130_fd_sc_hd__buf_1
-xd_fr1 L_FR_N1 VSS VSS VDDD VDDD FR_N1 sky130_fd_sc_hd__buf_1
-xd_fr2 L_FR_N2 VSS VSS VDDD VDDD FR_N2 sky130_fd_sc_hd__buf_1
-xd_fr3 L_FR_N3 VSS VSS VDDD VDDD FR_N3 sky130_fd_sc_hd__buf_1
-xd_fr4 L_FR_N4 VSS VSS VDDD VDDD FR_N4 sky130_fd_sc_hd__buf_1
-xd_fr5 L_FR_N5 VSS VSS VDDD VDDD FR_N5 sky130_fd_sc_hd__buf_1
-xd_fr6 L_FR_N6 VSS VSS VDDD VDDD FR_N6 sky130_fd_sc_hd__buf_1
-xd_fr7 L_FR_N7 VSS VSS VDDD VDDD FR_N7 sky130_fd_sc_hd__buf_1
+xd_sel0 L_SEL0 VSS VSS VDDD VDDD SEL0 sky130_fd_sc_hd__inv_1
+xd_sel1 L_SEL1 VSS VSS VDDD VDDD SEL1 sky130_fd_sc_hd__inv_1
+xd_sel2 L_SEL2 VSS VSS VDDD VDDD SEL2 sky130_fd_sc_hd__inv_1
+xd_sel3 L_SEL3 VSS VSS VDDD VDDD SEL3 sky130_fd_sc_hd__inv_1
+xd_sel4 L_SEL4 VSS VSS VDDD VDDD SEL4 sky130_fd_sc_hd__inv_1
+xd_sel5 L_SEL5 VSS VSS VDDD VDDD SEL5 sky130_fd_sc_hd__inv_1
+xd_sel6 L_SEL6 VSS VSS VDDD VDDD SEL6 sky130_fd_sc_hd__inv_1
+xd_sel7 L_SEL7 VSS VSS VDDD VDDD SEL7 sky130_fd_sc_hd__inv_1
+xd_wr0 L_WR0 VSS VSS VDDD VDDD WR0 sky130_fd_sc_hd__inv_1
+xd_wr1 L_WR1 VSS VSS VDDD VDDD WR1 sky130_fd_sc_hd__inv_1
+xd_wr2 L_WR2 VSS VSS VDDD VDDD WR2 sky130_fd_sc_hd__inv_1
+xd_wr3 L_WR3 VSS VSS VDDD VDDD WR3 sky130_fd_sc_hd__inv_1
+xd_wr4 L_WR4 VSS VSS VDDD VDDD WR4 sky130_fd_sc_hd__inv_1
+xd_wr5 L_WR5 VSS VSS VDDD VDDD WR5 sky130_fd_sc_hd__inv_1
+xd_wr6 L_WR6 VSS VSS VDDD VDDD WR6 sky130_fd_sc_hd__inv_1
+xd_wr7 L_WR7 VSS VSS VDDD VDDD WR7 sky130_fd_sc_hd__inv_1
+xd_fr0 L_FR_N0 VSS VSS VDDD VDDD FR_N0 sky130_fd_sc_hd__inv_1
+xd_fr1 L_FR_N1 VSS VSS VDDD VDDD FR_N1 sky130_fd_sc_hd__inv_1
+xd_fr2 L_FR_N2 VSS VSS VDDD VDDD FR_N2 sky130_fd_sc_hd__inv_1
+xd_fr3 L_FR_N3 VSS VSS VDDD VDDD FR_N3 sky130_fd_sc_hd__inv_1
+xd_fr4 L_FR_N4 VSS VSS VDDD VDDD FR_N4 sky130_fd_sc_hd__inv_1
+xd_fr5 L_FR_N5 VSS VSS VDDD VDDD FR_N5 sky130_fd_sc_hd__inv_1
+xd_fr6 L_FR_N6 VSS VSS VDDD VDDD FR_N6 sky130_fd_sc_hd__inv_1
+xd_fr7 L_FR_N7 VSS VSS VDDD VDDD FR_N7 sky130_fd_sc_hd__inv_1
 
 * Lines to all eight pixels
-xd_rst  L_RST_N_PIX VSS VSS VDDD VDDD RST_N_PIX sky130_fd_sc_hd__buf_2
-xd_sh   L_SH_N      VSS VSS VDDD VDDD SH_N      sky130_fd_sc_hd__buf_2
-* DEC sets all eight stores against their latches at once; a buf_2 sagged
-* to 0.46 V for 150 ns at sf_cold
-xd_dec  L_DEC       VSS VSS VDDD VDDD DEC       sky130_fd_sc_hd__buf_4
+xd_rst  L_RST_N_PIX VSS VSS VDDD VDDD RST_N_PIX sky130_fd_sc_hd__inv_2
+xd_sh   L_SH_N      VSS VSS VDDD VDDD SH_N      sky130_fd_sc_hd__inv_2
+* DEC sets all eight stores against their latches at once; a 2x driver
+* sagged to 0.46 V for 150 ns at sf_cold
+xd_dec  L_DEC       VSS VSS VDDD VDDD DEC       sky130_fd_sc_hd__inv_4
 
 * Core controls; each complement from the same logic bit
-xd_clk   L_CMP_CLK VSS VSS VDDD VDDD CMP_CLK sky130_fd_sc_hd__buf_1
-xd_shs   L_SHS     VSS VSS VDDD VDDD SHS     sky130_fd_sc_hd__buf_1
-xd_shsn  L_SHS     VSS VSS VDDD VDDD SHS_N   sky130_fd_sc_hd__inv_1
-xd_shr   L_SHR     VSS VSS VDDD VDDD SHR     sky130_fd_sc_hd__buf_1
-xd_shrn  L_SHR     VSS VSS VDDD VDDD SHR_N   sky130_fd_sc_hd__inv_1
-xd_ens   L_EN_SINK VSS VSS VDDD VDDD EN_SINK sky130_fd_sc_hd__buf_1
-xd_ena   L_EN_AMP  VSS VSS VDDD VDDD EN_AMP  sky130_fd_sc_hd__buf_1
+xd_clk   L_CMP_CLK VSS VSS VDDD VDDD CMP_CLK sky130_fd_sc_hd__inv_1
+xd_shs   L_SHS     VSS VSS VDDD VDDD SHS     sky130_fd_sc_hd__inv_1
+xd_shsn  L_SHS     VSS VSS VDDD VDDD SHS_N   sky130_fd_sc_hd__buf_1
+xd_shr   L_SHR     VSS VSS VDDD VDDD SHR     sky130_fd_sc_hd__inv_1
+xd_shrn  L_SHR     VSS VSS VDDD VDDD SHR_N   sky130_fd_sc_hd__buf_1
+xd_ens   L_EN_SINK VSS VSS VDDD VDDD EN_SINK sky130_fd_sc_hd__inv_1
+xd_ena   L_EN_AMP  VSS VSS VDDD VDDD EN_AMP  sky130_fd_sc_hd__inv_1
 
 * Outputs to the readout
-xo_exp0  L_EXP0  VSS VSS VDDD VDDD EXP0  sky130_fd_sc_hd__buf_1
-xo_exp1  L_EXP1  VSS VSS VDDD VDDD EXP1  sky130_fd_sc_hd__buf_1
-xo_exp2  L_EXP2  VSS VSS VDDD VDDD EXP2  sky130_fd_sc_hd__buf_1
-xo_pix0  L_PIX0  VSS VSS VDDD VDDD PIX0  sky130_fd_sc_hd__buf_1
-xo_pix1  L_PIX1  VSS VSS VDDD VDDD PIX1  sky130_fd_sc_hd__buf_1
-xo_pix2  L_PIX2  VSS VSS VDDD VDDD PIX2  sky130_fd_sc_hd__buf_1
-xo_valid L_VALID VSS VSS VDDD VDDD VALID sky130_fd_sc_hd__buf_1
+xo_exp0  L_EXP0  VSS VSS VDDD VDDD EXP0  sky130_fd_sc_hd__inv_1
+xo_exp1  L_EXP1  VSS VSS VDDD VDDD EXP1  sky130_fd_sc_hd__inv_1
+xo_exp2  L_EXP2  VSS VSS VDDD VDDD EXP2  sky130_fd_sc_hd__inv_1
+xo_pix0  L_PIX0  VSS VSS VDDD VDDD PIX0  sky130_fd_sc_hd__inv_1
+xo_pix1  L_PIX1  VSS VSS VDDD VDDD PIX1  sky130_fd_sc_hd__inv_1
+xo_pix2  L_PIX2  VSS VSS VDDD VDDD PIX2  sky130_fd_sc_hd__inv_1
+xo_valid L_VALID VSS VSS VDDD VDDD VALID sky130_fd_sc_hd__inv_1
 .ends column
 
 * Bridges at the logic's edge; thresholds follow the supply

@@ -16,9 +16,5 @@ xsink BUS IB_SINK EN_SINK VDDA VSS sink
 * Sample-and-hold
 xcds BUS SHS SHS_N SHR SHR_N VS VR VDDA VSS cds_sh
 
-* Wire loads inside the core, estimated
-Cw_bus    BUS   VSS  6f
-Cw_vthr   VTHR  VSS  4f
-Cw_vs     VS    VSS  2f
-Cw_vr     VR    VSS  2f
+* No estimated wire loads: benches simulate the core's extraction
 .ends core

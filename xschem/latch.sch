@@ -126,7 +126,7 @@ T {input pair and clock tail} -40 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -380 0 0 {name=MINP
 L=0.3
 W=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -135,11 +135,11 @@ C {lab_pin.sym} 20 -410 0 1 {name=l40 lab=DRAINP}
 C {lab_pin.sym} -20 -380 0 0 {name=l41 lab=INP}
 C {lab_pin.sym} 20 -350 0 1 {name=l42 lab=TAIL}
 C {lab_pin.sym} 20 -380 0 1 {name=l43 lab=VSS}
-T {W/L 4/0.3: lvt, on at 0.9 V in; 8 mV sigma, 1.5 mV through the preamp} 110 -390 0 0 0.2 0.2 {}
+T {W/L 4/0.3: lvt, on at 0.9 V in; 8 mV sigma, 1.5 mV through the preamp; two fingers, interleaved with MINN in the layout} 110 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -380 0 0 {name=MINN
 L=0.3
 W=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X

@@ -120,14 +120,15 @@ C {lab_pin.sym} 1020 -400 0 0 {name=l_M8_B lab=VDDA}
 T {EN inverter} 1060 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M9
 L=0.5
-W=0.42
-nf=1
+W=8
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -130 0 0 {name=l_M9_D lab=BUS}
-C {lab_pin.sym} 980 -100 0 1 {name=l_M9_G lab=EN_N}
-C {lab_pin.sym} 1020 -70 0 0 {name=l_M9_S lab=VSS}
+C {lab_pin.sym} 1020 -130 0 0 {name=l_M9_D lab=VDDA}
+C {lab_pin.sym} 980 -100 0 1 {name=l_M9_G lab=GATE}
+C {lab_pin.sym} 1020 -70 0 0 {name=l_M9_S lab=BUS}
 C {lab_pin.sym} 1020 -100 0 0 {name=l_M9_B lab=VSS}
-T {0.42/0.5 bus clamp while disabled: a floating bus drags the idle followers, and FD with them} 1060 -120 0 0 0.2 0.2 {}
+T {8/0.5 bus floor: with no pixel selected it holds the bus near 0.15 V, not VSS, so idle selects leak little} 1060 -120 0 0 0.2 0.2 {}
+T {Off with the gates: a disabled sink leaves the bus floating, which idle pixels do not follow} 1060 -100 0 0 0.2 0.2 {}

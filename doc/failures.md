@@ -71,6 +71,16 @@ bus held low showed no drift, and with its bus floating 3.7 mV over 90 us.
 Fix: the sink clamps the bus to VSS while disabled (M9). Column at tt: the dark
 pixel moves 6.7 mV, rebuild 14.1 %.
 
+That column run used device bypass, which skips slowly moving devices. A
+three-pixel bench without it (sink, sample-and-hold and comparator on the bus,
+one window of reads, then 260 us with the sink disabled; reltol 1e-4 and 1e-5
+agree within 0.01 mV) showed no drag. Against a never-selected twin on a quiet
+bus, an idle dark pixel moved 0.12 mV at tt from the window's end to 289 us
+with the bus floating, and -2.1 mV with it clamped. At ff_hot it moved 0.1 mV
+from 100 to 289 us floating and -0.9 mV clamped. The 49 mV was an artefact of
+bypass, and the clamp itself drags the idle followers. The clamp is removed
+(see the entry on FD hold drift below).
+
 ## Rebuild error of 14 % at tt
 After the bus clamp, the readout still adds offsets of a few millivolts that
 differ from pixel to pixel: the unexposed-level difference between the dark
@@ -129,4 +139,53 @@ pixel's FD creeps up while its idle follower recovers from the clamped bus.
 The column's readout follows the same order (bus clamped from the last
 checkpoint until the transfer), so this drift is one candidate for the
 pixel-to-pixel readout offsets above. Tried: a standard-Vt select, which left
-2.96 mV of drift and raised INL at ss_cold to 3.3 % (not kept). Open.
+2.96 mV of drift and raised INL at ss_cold to 3.3 % (not kept).
+Fix: M9 no longer clamps the bus. A disabled sink leaves the bus floating,
+which the idle pixels do not follow (entry above). An enabled sink with no
+pixel selected pulled the bus to VSS, where every idle select leaks most, so M9
+is now an 8/0.5 bus floor from VDDA with its gate on the mirror's gate. It
+holds the idle bus at about 0.15 V at every corner and is off with the sink.
+pixel_leak at ff_hot: 0.044 mV of drift (tt 0.004 mV). The floor lifts the
+sink's compliance from 0.15 V to 0.25 V at ss_cold and to 0.29 V at fs_hot
+(budget 0.30 V). Against the clamp, at tt, ss_cold and sf_cold, swing moves
+by 1.3 mV at most, inl by 0.02 points and settle by under 0.002 mV.
+
+## Dummies on the pair's diffusion counted by LVS
+The preamplifier pair's end dummies first shared the row's diffusion, with
+source and drain on OUTN (or OUTP) and gate on VSS. LVS drops only a dummy
+whose terminals are all on one net, so the layout showed two more
+nfet_01v8_lvt than the schematic. Fix: each dummy stands on its own diffusion
+with gate, source and drain tied to VSS.
+
+## Capacitors of the sample-and-hold too close together
+At an 11.9 um pitch each MIM capacitor's bottom plate lay within 1.34 um of
+the other's top plate (Magic capm.11, MIM to unrelated metal 3), and so did
+the via3 that lands the top plate on metal 3. Fix: a 12.1 um pitch, and the
+via3 moved up until its metal 3 lies 1.49 um from the capacitor.
+
+## Gate contacts of short devices
+Two 0.15 um fingers on one diffusion (0.44 um pitch) with their gate contacts
+on the same side break poly and li spacing, and an unused gate contact of a
+device of L 0.3 um or less is below the metal 1 minimum area. Fix: the SR
+latch and precharge devices stand on their own diffusions, and every short
+device carries a gate contact only on the side that is wired.
+
+## Read history on the floating diffusion
+A read leaves the follower's source (the M5-M6 node) at the bus level, 0.3 to
+0.45 V below where an idle pixel's sits. Once SEL is low that node recovers
+only through M5's subthreshold current, slower with every decade of time, and
+FD follows it through M5's gate capacitance (about 2.6 % at ss_cold). In the
+history bench, with the drawn core's extraction on the bus, a pixel 150 mV
+below reset is still 2.1 to 2.5 mV low 20 us after its own read at tt,
+ss_cold, sf_cold and fs_hot, and 3.8 mV at ff_hot, against 0.5 mV allowed.
+A dark pixel is 0.5 to 0.7 mV low, and 2.4 mV at ff_hot. At ff_hot a window
+also drags the idle pixels: the enabled sink holds the bus at its floor
+(0.16 V), below where it floats (0.24 V), so the idle selects leak more and an
+idle FD is 2.3 mV low after a window of two reads. The sink cannot reach the
+follower's source once SEL is low. A clamped bus speeds the recovery at tt
+(0.01 mV, schematic core) through the idle select's leakage, but not at
+ss_cold (2.0 mV), and it lets idle pixels creep while a neighbour is read
+(1.3 mV at tt, 4.1 mV at ff_hot); a floating bus without the floor was worse
+on both counts (4.0 mV at tt). Open: a fix needs a defined idle current or a
+larger FD capacitance in the pixel, or a sequence in which every pixel is
+selected at the same instants.
