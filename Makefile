@@ -122,6 +122,22 @@ column: setup all
 	@grep '^row ' build/column_tt.log
 
 # ----------------------------------------------------------------------------
+# Simulator tolerances against tenfold tighter ones, outside CI
+# ----------------------------------------------------------------------------
+# Each bench at typical and at the corner of its worst figure
+TOLERANCE_CASES := \
+  column:tt:reltol column:tt:gmin column:fs_hot:reltol column:fs_hot:gmin \
+  swing:tt:reltol swing:tt:gmin swing:sf_cold:reltol swing:sf_cold:gmin \
+  settle:tt:reltol settle:tt:gmin settle:fs_hot:reltol settle:fs_hot:gmin \
+  inl:tt:reltol inl:tt:gmin inl:sf_cold:reltol inl:sf_cold:gmin \
+  offset:tt:reltol offset:tt:gmin
+
+.PHONY: tolerances
+
+tolerances: setup all
+	$(PYTHON) measure/tolerance.py --jobs 4 $(TOLERANCE_CASES)
+
+# ----------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI
 # ----------------------------------------------------------------------------
 CROSSINGS_CONFIG  := benches/crossings.toml

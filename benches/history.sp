@@ -79,7 +79,7 @@ Rshrn  SHR_N   VDDA  1k
 * ----------------------------------------------------------------------------
 * Pixels: dark and mid-range twins, the neighbour that is read eight times
 * ----------------------------------------------------------------------------
-* Each twin is lit alike: dark, or 1 nA over 3.6 us, which leaves FD about
+* Each twin is lit alike: dark, or 1 nA over 3.6 us, which leaves FD 130 to
 * 150 mV below reset before the first window, then dark.
 xpd_own0   PD_OWN0   0 photodiode iph=0
 xpd_own1   PD_OWN1   0 photodiode iph=0
@@ -113,6 +113,7 @@ xquiet_read PD_QUIET_READ  BUS_QUIET DEC SEL_IDLE WR FR_N RST_N SH_N VDDA 0 pixe
 xcore_quiet BUS_QUIET VTHR CLK_QUIET EN_QUIET IB_AMP_QUIET EN_QUIET IB_QUIET
 + SHS SHS_N SHR SHR_N CMP_QUIET CMP_N_QUIET VS_QUIET VR_QUIET VDDA 0 core
 Cw_quiet    BUS_QUIET 0 20f
+xcmp_quiet  CMP_QUIET 0 0 VDDA VDDA CMP_B_QUIET sky130_fd_sc_hd__buf_1
 Cadc_qs     VS_QUIET  0 20f
 Cadc_qr     VR_QUIET  0 20f
 
@@ -121,9 +122,12 @@ Cadc_qr     VR_QUIET  0 20f
 * ----------------------------------------------------------------------------
 xcore BUS VTHR CMP_CLK EN_AMP IB_AMP EN_SINK IB_SINK SHS SHS_N SHR SHR_N
 + CMP CMP_N VS VR VDDA 0 core
+
+* Estimated bus wire and next stages
 Cw_bus  BUS 0 20f
 Cadc_s  VS  0 20f
 Cadc_r  VR  0 20f
+xcmp    CMP 0 0 VDDA VDDA CMP_B sky130_fd_sc_hd__buf_1
 
 .save v(xown0.fd) v(xown1.fd) v(xidle0.fd) v(xidle1.fd)
 .save v(xquiet0.fd) v(xquiet1.fd) v(bus) v(sel_read) v(sel_own0)

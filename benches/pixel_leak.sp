@@ -31,13 +31,14 @@ xout out diode vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 
 * Bus: the sink, off during integration as between windows, and on for the FD
 * hold, where a second pixel drives the bus as in readout. Between windows the
-* bus floats near where the last slot left it: 10 Mohm to 0.6 V stands for that.
+* bus floats from the sink's floor, where each window leaves it: 10 Mohm to
+* 0.15 V stands for that.
 xmirror ibias vdda bench_mirror ibias={ibias}
 xsink bus ibias en vdda vss sink
 ven en_s 0 pwl(0 0 100u 0 '100u+tr' {vdd})
 ren en_s en {rs}
 rbusrest bus busrest 10meg
-vbusrest busrest 0 0.6
+vbusrest busrest 0 0.15
 xother pdother bus vss sel_other vss vdda vdda vss vdda vss pixel
 vother vdda pdother_s {0.3}
 rother pdother_s pdother 10k

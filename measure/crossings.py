@@ -153,12 +153,22 @@ def result_table(entries, corners):
 
 def drawn_note(config, benches, root=Path(".")):
     """Sentence naming the benches that simulate a drawn cell's extraction."""
+    decks = {}
+    for bench in benches:
+        if config["benches"].get(bench):
+            try:
+                decks[bench] = (root / config["benches"][bench]).read_text()
+            except OSError as error:
+                raise CrossingError(f"cannot read the deck of bench {bench}: {error}") from error
     notes = []
     for cell in config["drawn"]:
-        users = [bench for bench in benches if config["benches"].get(bench)
-                 and instantiates((root / config["benches"][bench]).read_text(), cell)]
+        users = [bench for bench in decks if instantiates(decks[bench], cell)]
         if users:
-            notes.append(f"The {', '.join(users)} benches simulate the extraction of the drawn {cell}.")
+            if len(users) == 1:
+                notes.append(f"The {users[0]} bench simulates the extraction of the drawn {cell}.")
+            else:
+                names = f"{', '.join(users[:-1])} and {users[-1]}"
+                notes.append(f"The {names} benches simulate the extraction of the drawn {cell}.")
     return " ".join(notes)
 
 
@@ -179,7 +189,7 @@ def document(config, entries, corners, note=""):
              "## 2. Results",
              "",
              f"The table gives each row at each crossing, judged by `signoff sim` against its limit.",
-             f"signoff names the figures' netlists {', '.join(netlists) or 'none'}, and a row not met is in bold.",
+             f"signoff marks every figure's netlist as {' or '.join(netlists) or 'none'}, and a row not met is in bold.",
              *([note] if note else []),
              "",
              *result_table(entries, corners),

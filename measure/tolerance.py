@@ -159,13 +159,13 @@ def main():
     for case in cases:
         if len(case) != 3 or case[0] not in FIGURES:
             raise ToleranceError(f"bad case {':'.join(case)}")
-    jobs = sorted({(b, c, None) for b, c, _ in cases} | set(cases))
+    jobs = sorted({(b, c, "") for b, c, _ in cases} | set(cases))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
     rows = []
     for bench, corner, option in cases:
-        base, base_seconds = results[(bench, corner, None)]
+        base, base_seconds = results[(bench, corner, "")]
         tight, tight_seconds = results[(bench, corner, option)]
         value = setting(bench, option)
         for figure, kind, bound in FIGURES[bench]:

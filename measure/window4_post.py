@@ -21,7 +21,8 @@ PLACED_BAND = 0.5e-3
 MOST_PASSES = 3
 FIRST_RAW = "window4.raw"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
-                   r"Timestep too small|Unable to open|interrupted due to error", re.MULTILINE)
+                   r"Timestep too small|Unable to open|interrupted due to error|"
+                   r"time is behind vtime|event is in the past", re.MULTILINE)
 
 
 def placed_drop(report):
@@ -50,6 +51,13 @@ def with_capacitance(deck_text, farads, raw_name):
     return text
 
 
+def refuse_log(log, exit_code=0):
+    """Fail on any error that ngspice or the logic's co-simulation wrote in the log."""
+    found = ERROR.search(log.read_text(errors="replace"))
+    if found or exit_code != 0:
+        raise ColumnError(f"ngspice failed in {log}: " + (found.group(0) if found else f"exit {exit_code}"))
+
+
 def simulate(folder, name, deck_text, t_stop):
     """One more pass of the deck in the run's folder; any ngspice error fails it."""
     deck = folder / f"{name}.sp"
@@ -58,10 +66,7 @@ def simulate(folder, name, deck_text, t_stop):
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or ERROR.search(text):
-        found = ERROR.search(text)
-        raise ColumnError(f"ngspice failed in {log}: " + (found.group(0) if found else f"exit {done.returncode}"))
+    refuse_log(log, done.returncode)
     vectors = read_raw(folder / f"{name}.raw")
     if vectors["time"][-1] < t_stop * (1 - 1e-6):
         raise ColumnError(f"{name} ended at {vectors['time'][-1]:g} s, before {t_stop:g} s")
@@ -97,6 +102,7 @@ def place(folder, deck_text, report, t_stop):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     deck_text = (folder / "run.sp").read_text()
+    refuse_log(folder / "run.log")
     t_stop = parameter(deck_text, "t_stop", "u")
     report = analyse(read_raw(folder / FIRST_RAW), START_AFTER, PLACED_PIXEL)
     report, farads, passes = place(folder, deck_text, report, t_stop)

@@ -9,8 +9,8 @@
 // hangs the run.
 // An adc_bridge gives 'x' between in_low and in_high; 0 -> x -> 1 would be two
 // rising edges, so each input holds its last 0 or 1 instead.
-// The column's buffers are kit inverters, half the transistors of a buffer in
-// the column transient, so every bit crosses the bridges inverted.
+// The column's drivers are kit inverters, half the transistors of a buffer in
+// the column transient, so every output bit crosses its bridge inverted.
 
 `timescale 1ns / 1ps
 
@@ -41,7 +41,7 @@ module column_cosim #(
   always @(digital_in)
     for (int b = 0; b < 4; b++)
       if (digital_in[b] === 1'b0 || digital_in[b] === 1'b1)
-        held[b] = !digital_in[b];
+        held[b] = digital_in[b];
 
   column_ctrl #(
     .N_PIX(N_PIX), .N_WDR(N_WDR), .T_CYCLES(T_CYCLES),

@@ -65,12 +65,15 @@ Cw_shr      SHR        VSS  5f
 Cw_shrn     SHR_N      VSS  5f
 
 * ----------------------------------------------------------------------------
-* Input inverters into the logic
+* Input buffers into the logic
 * ----------------------------------------------------------------------------
-xin_clk   CLK   VSS VSS VDDD VDDD CLK_B   sky130_fd_sc_hd__inv_2
-xin_rst   RST_N VSS VSS VDDD VDDD RST_N_B sky130_fd_sc_hd__inv_1
-xin_start START VSS VSS VDDD VDDD START_B sky130_fd_sc_hd__inv_1
-xin_cmp   CMP   VSS VSS VDDD VDDD CMP_B   sky130_fd_sc_hd__inv_1
+* Buffers, not inverters: an inverter's output rises with the supply ramp
+* while its input is held low, and that slow crossing of the bridge
+* thresholds can make ngspice step back past a time the logic has run
+xin_clk   CLK   VSS VSS VDDD VDDD CLK_B   sky130_fd_sc_hd__buf_2
+xin_rst   RST_N VSS VSS VDDD VDDD RST_N_B sky130_fd_sc_hd__buf_1
+xin_start START VSS VSS VDDD VDDD START_B sky130_fd_sc_hd__buf_1
+xin_cmp   CMP   VSS VSS VDDD VDDD CMP_B   sky130_fd_sc_hd__buf_1
 
 aadc [CLK_B RST_N_B START_B CMP_B] [clk_d rst_n_d start_d cmp_d] column_a2d
 

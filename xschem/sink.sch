@@ -30,7 +30,7 @@ T {1/0.15 lvt enable switch: passes IBIAS at ss_cold} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M2
 L=0.5
 W=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -39,11 +39,11 @@ C {lab_pin.sym} 20 -280 0 0 {name=l_M2_D lab=GATE}
 C {lab_pin.sym} -20 -250 0 1 {name=l_M2_G lab=GATE}
 C {lab_pin.sym} 20 -220 0 0 {name=l_M2_S lab=REFERENCE_MIDDLE}
 C {lab_pin.sym} 20 -250 0 0 {name=l_M2_B lab=VSS}
-T {4/0.5 reference, saturated half of the self-cascode} 60 -270 0 0 0.2 0.2 {}
+T {4/0.5 reference, saturated half of the self-cascode; two fingers, interleaved with the output} 60 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M3
 L=2
 W=1
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -56,7 +56,7 @@ T {1/2 reference, triode half: m = 16} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=M4
 L=0.5
 W=4
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -65,11 +65,11 @@ C {lab_pin.sym} 520 -280 0 0 {name=l_M4_D lab=BUS}
 C {lab_pin.sym} 480 -250 0 1 {name=l_M4_G lab=GATE}
 C {lab_pin.sym} 520 -220 0 0 {name=l_M4_S lab=OUTPUT_MIDDLE}
 C {lab_pin.sym} 520 -250 0 0 {name=l_M4_B lab=VSS}
-T {4/0.5 output, saturated half} 560 -270 0 0 0.2 0.2 {}
+T {4/0.5 output, saturated half; two fingers} 560 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M5
 L=2
 W=1
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X

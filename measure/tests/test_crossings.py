@@ -4,7 +4,8 @@
 
 import pytest
 
-from measure.crossings import CrossingError, document, load_config, main, results, row_lines
+from measure.crossings import (CrossingError, document, drawn_note, instantiates, load_config, main,
+                               results, row_lines)
 
 LIMITS = """
 kind = "models"
@@ -24,6 +25,12 @@ name = "power"
 figure = "swing.power_uw"
 max = 11
 corners = ["tt"]
+[[bench]]
+name = "swing"
+deck = "swing.sp"
+[[cell]]
+name = "core"
+layout = "core.gds"
 """
 
 CONFIG = """
@@ -46,6 +53,9 @@ figure = "pixel_dc.sink_compliance_v"
 max = 0.3
 unit = "V"
 about = "Sink compliance"
+[[bench]]
+name = "settle"
+deck = "settle.sp"
 """
 
 MET = "row swing, met on the schematic: 0.6078 V (at least 0.5) at slow_cold\n"
@@ -78,15 +88,17 @@ def test_garbled_row_lines_fail():
 
 
 def test_config_follows_includes_and_keeps_its_own_corners(project):
-    corners, specs = load_config(project / "crossings.toml", project)
-    assert [corner["name"] for corner in corners] == ["slow_cold", "fast_hot_low"]
-    assert {spec["name"] for spec in specs} == {"sink_compliance", "swing", "power"}
+    config = load_config(project / "crossings.toml", project)
+    assert [corner["name"] for corner in config["corners"]] == ["slow_cold", "fast_hot_low"]
+    assert {spec["name"] for spec in config["specs"]} == {"sink_compliance", "swing", "power"}
+    assert config["benches"] == {"swing": "swing.sp", "settle": "settle.sp"}
+    assert config["drawn"] == ["core"]
     with pytest.raises(CrossingError):
         load_config(project / "absent.toml", project)
 
 
 def test_results_mark_missed_unrun_and_absent_rows(project):
-    _, specs = load_config(project / "crossings.toml", project)
+    specs = load_config(project / "crossings.toml", project)["specs"]
     runs = project / "runs"
     (runs / "swing.slow_cold.log").write_text(MET)
     (runs / "swing.fast_hot_low.log").write_text(MISSED)
@@ -101,20 +113,21 @@ def test_results_mark_missed_unrun_and_absent_rows(project):
 
 
 def test_a_row_at_another_corner_is_no_figure(project):
-    _, specs = load_config(project / "crossings.toml", project)
+    specs = load_config(project / "crossings.toml", project)["specs"]
     (project / "runs" / "swing.fast_hot_low.log").write_text(MET)
     entries = results(specs, project / "runs", ["swing"], ["fast_hot_low"])
     assert entries[0]["failed"] and entries[0]["text"] == "no figure"
 
 
 def test_a_bench_that_no_row_reads_fails(project):
-    _, specs = load_config(project / "crossings.toml", project)
+    specs = load_config(project / "crossings.toml", project)["specs"]
     with pytest.raises(CrossingError):
         results(specs, project / "runs", ["latch_decide"], ["slow_cold"])
 
 
 def test_document_lists_failures_and_names_its_generator(project):
-    corners, specs = load_config(project / "crossings.toml", project)
+    config = load_config(project / "crossings.toml", project)
+    corners, specs = config["corners"], config["specs"]
     (project / "runs" / "swing.slow_cold.log").write_text(MET)
     (project / "runs" / "swing.fast_hot_low.log").write_text(MISSED)
     entries = results(specs, project / "runs", ["swing"], ["slow_cold", "fast_hot_low"])
@@ -127,10 +140,30 @@ def test_document_lists_failures_and_names_its_generator(project):
 
 def test_main_fails_while_a_row_is_missed(project, monkeypatch):
     monkeypatch.chdir(project)
+    (project / "swing.sp").write_text("swing\nxcore BUS VDDA 0 core\n")
     runs = project / "runs"
     (runs / "swing.slow_cold.log").write_text(MET)
     (runs / "swing.fast_hot_low.log").write_text(MET.replace("slow_cold", "fast_hot_low"))
     assert main(["crossings.toml", "runs", "out.md", "--benches", "swing"]) == 0
-    assert "Every row was met at every crossing." in (project / "out.md").read_text()
+    text = (project / "out.md").read_text()
+    assert "Every row was met at every crossing." in text
+    assert "The swing bench simulates the extraction of the drawn core." in text
     (runs / "swing.fast_hot_low.log").write_text(MISSED)
     assert main(["crossings.toml", "runs", "out.md", "--benches", "swing"]) == 1
+
+
+def test_drawn_cells_are_named_with_the_benches_that_use_them(project):
+    (project / "swing.sp").write_text("swing\nxpix PD BUS pixel\n")
+    (project / "settle.sp").write_text("settle\nxcore BUS VTHR\n+ VDDA 0 core\n* core\n")
+    assert instantiates((project / "settle.sp").read_text(), "core")
+    assert not instantiates((project / "swing.sp").read_text(), "core")
+    config = load_config(project / "crossings.toml", project)
+    assert drawn_note(config, ["swing"], project) == ""
+    assert drawn_note(config, ["swing", "settle"], project) == \
+        "The settle bench simulates the extraction of the drawn core."
+    (project / "swing.sp").write_text("swing\nxcore BUS 0 core\n")
+    assert drawn_note(config, ["swing", "settle"], project) == \
+        "The swing and settle benches simulate the extraction of the drawn core."
+    (project / "settle.sp").unlink()
+    with pytest.raises(CrossingError):
+        drawn_note(config, ["settle"], project)

@@ -229,6 +229,26 @@ def test_rerun_deck_sets_capacitance_and_its_own_record():
         post.with_capacitance(DECK.replace("write window4.raw\n", ""), 24.5e-15, "x.raw")
 
 
+@pytest.mark.parametrize("line", ["Error: time reversal (1.4e-06->1.3e-06) in Icarus Shim VPI!",
+                                  "Instance: a.xcol.acosim   Message: XSPICE time is behind vtime:",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-06"])
+def test_log_with_a_simulation_error_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"Circuit: window4\n{line}\nNo. of Data Rows : 100\n")
+    with pytest.raises(ColumnError):
+        post.refuse_log(log)
+
+
+def test_clean_log_passes_unless_ngspice_exited_badly(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: window4\nNo. of Data Rows : 100\nTotal elapsed time (seconds) = 70.1\n")
+    post.refuse_log(log)
+    with pytest.raises(ColumnError):
+        post.refuse_log(log, 1)
+    with pytest.raises(FileNotFoundError):
+        post.refuse_log(tmp_path / "missing.log")
+
+
 def fake_passes(monkeypatch, drop_of):
     """Passes whose placed drop is drop_of(c_pixel); returns the c_pixel of each pass."""
     asked = []

@@ -17,32 +17,35 @@ process, supply, temperature and passives where the sign-off corners do not.
 ## 2. Results
 
 The table gives each row at each crossing, judged by `signoff sim` against its limit.
-Figures come from the schematic netlists, and a row not met is in bold.
+signoff marks every figure's netlist as schematic, and a row not met is in bold.
+The settle, swing and history benches simulate the extraction of the drawn core.
 
 | Block | Row | Limit | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|
 | sink | Sink current from IBIAS, enabled (sink_current) | at least 1, at most 2 uA | 1.482 uA, met | 1.487 uA, met | 1.482 uA, met | 1.493 uA, met |
 | sink | Sink compliance, bus voltage at 95 % of its current (sink_compliance) | at most 0.3 V | 0.2487 V, met | 0.2808 V, met | 0.2487 V, met | 0.283 V, met |
 | sink | Sink awake to 99 % of its current after EN rises (sink_wake) | at most 1000 ns | 29.57 ns, met | 31.55 ns, met | 29.57 ns, met | 25.47 ns, met |
-| pixel | Pixel leakage into PD+FD over a 32 us hold (pixel_leakage) | at least -0.05, at most 0.05 pA | -0.001618 pA, met | 0.01196 pA, met | -0.0007451 pA, met | 0.00795 pA, met |
-| pixel | Pixel FD drift over a 32 us hold (pixel_hold_drift) | at least -1, at most 1 mV | 0 mV, met | -0.042 mV, met | 0 mV, met | -0.026 mV, met |
-| pixel | Pixel PD and FD reset to within 1 mV of VDDA (pixel_reset) | at most 250 ns | 26.03 ns, met | 17.68 ns, met | 23.87 ns, met | 15.97 ns, met |
+| pixel | Pixel leakage into PD+FD over a 32 us hold (pixel_leakage) | at least -0.05, at most 0.05 pA | -0.001618 pA, met | **0.7873 pA, missed** | -0.0007451 pA, met | **0.2906 pA, missed** |
+| pixel | Pixel FD drift over a 32 us hold (pixel_hold_drift) | at least -1, at most 1 mV | 0 mV, met | 0.061 mV, met | 0 mV, met | 0.418 mV, met |
+| pixel | Pixel PD and FD reset to within 1 mV of VDDA (pixel_reset) | at most 250 ns | 26.03 ns, met | 18.15 ns, met | 23.87 ns, met | 15.92 ns, met |
 | pixel | Pixel store writes, four ones and four zeros (pixel_store) | at most 0 faults | 0 faults, met | 0 faults, met | 0 faults, met | 0 faults, met |
 | sink and sample-and-hold | Bus and sample-and-hold error 1.5 us after a full-swing step, eight pixels loading (settle) | at most 1 mV | 0.0038 mV, met | 0.0483 mV, met | 0.0151 mV, met | 0.06 mV, met |
 | pixel, sink and sample-and-hold | Column output swing (swing) | at least 0.5 V | 0.6077 V, met | 0.7115 V, met | 0.6157 V, met | 1.021 V, met |
 | comparator | Comparator decides 1 mV at the latch (comparator_decide) | at most 20 ns | 1.257 ns, met | 0.594 ns, met | 1.257 ns, met | **not measured** |
 | comparator | Preamplifier output common mode (comparator_common_mode) | at least 0.8 V | 0.9363 V, met | 1.211 V, met | 0.9363 V, met | **not measured** |
 | comparator | Preamplifier gain (comparator_gain) | at least 4, at most 6 | 5.105, met | 5.547, met | 5.105, met | **not measured** |
-| pixel and sink | Read history: an idle pixel's FD after eight reads of a neighbour, and a pixel's own FD 20 us and 40 us after its read, against undisturbed twins (history) | at most 0.5 mV | **2.513 mV, missed** | **2.74 mV, missed** | **2.963 mV, missed** | **2.837 mV, missed** |
+| pixel and sink | Read history: an idle pixel's FD after eight reads of a neighbour, and a pixel's own FD 20 us and 40 us after its read, against undisturbed twins (history) | at most 0.5 mV | **2.513 mV, missed** | **2.74 mV, missed** | **2.962 mV, missed** | **2.837 mV, missed** |
 
 ## 3. Rows not met
 
 The rows below failed at a crossing.
 
+- pixel_leakage at fast_hot_low: 0.7873 pA (at least -0.05, at most 0.05 pA)
+- pixel_leakage at fast_passives_high: 0.2906 pA (at least -0.05, at most 0.05 pA)
 - comparator_decide at fast_passives_high: not measured: 1 of 1 runs gave no value: at fast_passives_high, the measure q_positive found nothing, and other figures rest on it; see build/crossings/latch_decide.fast_passives_high/spec/latch_decide/fast_passives_high/run.log
 - comparator_common_mode at fast_passives_high: not measured: 1 of 1 runs gave no value: at fast_passives_high, the measure q_positive found nothing, and other figures rest on it; see build/crossings/latch_decide.fast_passives_high/spec/latch_decide/fast_passives_high/run.log
 - comparator_gain at fast_passives_high: not measured: 1 of 1 runs gave no value: at fast_passives_high, the measure q_positive found nothing, and other figures rest on it; see build/crossings/latch_decide.fast_passives_high/spec/latch_decide/fast_passives_high/run.log
 - history at slow_cold: 2.513 mV (at most 0.5 mV)
 - history at fast_hot_low: 2.74 mV (at most 0.5 mV)
-- history at slow_passives_low: 2.963 mV (at most 0.5 mV)
+- history at slow_passives_low: 2.962 mV (at most 0.5 mV)
 - history at fast_passives_high: 2.837 mV (at most 0.5 mV)

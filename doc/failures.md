@@ -142,13 +142,14 @@ pixel-to-pixel readout offsets above. Tried: a standard-Vt select, which left
 2.96 mV of drift and raised INL at ss_cold to 3.3 % (not kept).
 Fix: M9 no longer clamps the bus. A disabled sink leaves the bus floating,
 which the idle pixels do not follow (entry above). An enabled sink with no
-pixel selected pulled the bus to VSS, where every idle select leaks most, so M9
-is now an 8/0.5 bus floor from VDDA with its gate on the mirror's gate. It
+pixel selected pulled the bus to VSS, where every idle select leaks most, so
+M9 is now an 8/0.5 bus floor from VDDA with its gate on the mirror's gate. It
 holds the idle bus at about 0.15 V at every corner and is off with the sink.
-pixel_leak at ff_hot: 0.044 mV of drift (tt 0.004 mV). The floor lifts the
-sink's compliance from 0.15 V to 0.25 V at ss_cold and to 0.29 V at fs_hot
-(budget 0.30 V). Against the clamp, at tt, ss_cold and sf_cold, swing moves
-by 1.3 mV at most, inl by 0.02 points and settle by under 0.002 mV.
+pixel_leak at ff_hot: 0.044 mV of drift with its bus resting at 0.6 V, and
+0.27 mV with it at the floor, as the column leaves it (tt 0.005 mV). The floor
+lifts the sink's compliance from 0.15 V to 0.25 V at ss_cold and to 0.29 V at
+fs_hot (budget 0.30 V). Against the clamp, at tt, ss_cold and sf_cold, swing
+moves by 1.3 mV at most, inl by 0.02 points and settle by under 0.002 mV.
 
 ## Dummies on the pair's diffusion counted by LVS
 The preamplifier pair's end dummies first shared the row's diffusion, with
@@ -189,3 +190,41 @@ ss_cold (2.0 mV), and it lets idle pixels creep while a neighbour is read
 on both counts (4.0 mV at tt). Open: a fix needs a defined idle current or a
 larger FD capacitance in the pixel, or a sequence in which every pixel is
 selected at the same instants.
+
+## Comparator bench measured nothing at ff with passives high
+At the crossing of ff, 1.98 V and 70 C with resistors and capacitors high,
+latch_decide printed no decision time. Its transient starts from an operating
+point that leaves the SR latch metastable (Q = QB = 0.86 V), and the first
+decision, on a negative input of 1 mV at the latch, came out with Q high. The
+second, positive, decision then left Q high with no edge to measure. The third
+decision, negative again, came out right, so the comparator decided both signs
+once it had left the metastable start. Open: the bench needs a start from a
+supply ramp, or a first decision that is not measured.
+
+## Time reversal in the logic's co-simulation on the supply ramp
+The first window-4 runs at ss_cold stopped being judged at 1.40 us with
+"time reversal in Icarus Shim VPI". On the 2 us supply ramp the logic's input
+inverters cross the bridge thresholds slowly, the reset reaches the logic,
+and ngspice then went back on a step that d_cosim had already run past,
+which the co-simulation cannot undo. The column bench at its reltol of 1e-3
+passed the same ramp. Short runs of the first 3 us failed again with ramps of
+2.0 and 2.2 us and passed with 1.5, 1.8 and 2.5 us; a 0.2 us ramp failed at
+every corner, and holding the logic's inputs idle through the ramp failed in
+one mismatch sample out of six. Fix in the window-4 bench: a 1.5 us ramp,
+which passed at all five corners and in 20 mismatch samples at tt. Any
+bench that co-simulates the logic can meet it, so each run's log is read for
+it and a run that shows it is void.
+
+## Follower relaxation read as pixel leakage
+pixel_leak once held its bus at 0.6 V through 10 Mohm, as if it floated there
+between windows. The column leaves it at the sink's floor (0.15 V) after every
+window, so the bench now rests the bus there. Its leakage figure at ff_hot then
+rose from 0.013 pA to 0.39 pA (0.12 pA at fs_hot, 0.79 pA at ff, 1.62 V,
+70 C), against 0.05 pA. It is not charge lost: after the light pulse, FD has
+fallen and the follower's source must follow it down through the idle
+select's leakage, which takes tens of microseconds at a bus near 0.15 V, and
+FD moves with it through M5's gate capacitance. With the bus clamped to VSS
+the same tail showed at tt instead (0.43 pA), and with the bus at 0.6 V it
+fell outside the window. The FD hold drift stays within budget (0.27 mV at
+ff_hot). Open, with the read history above: the follower's source has no
+defined idle current.
