@@ -65,7 +65,7 @@ build/rtl/column_cosim.vvp: $(RTL)
 	iverilog -g2012 -o $@ -s column_cosim $(RTL)
 
 # Window-4 bench only: the frame's release stands for checkpoint 3's
-# (560 us of 2560 cycles skipped) and every pixel starts with exponent 3
+# (2240 cycles, 560 us, skipped) and every pixel starts with exponent 3
 build/rtl/column_window4.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -P column_cosim.SKIP_CYCLES=2240 -P column_cosim.START_EXPONENT=3 \
@@ -130,7 +130,11 @@ TOLERANCE_CASES := \
   swing:tt:reltol swing:tt:gmin swing:sf_cold:reltol swing:sf_cold:gmin \
   settle:tt:reltol settle:tt:gmin settle:fs_hot:reltol settle:fs_hot:gmin \
   inl:tt:reltol inl:tt:gmin inl:sf_cold:reltol inl:sf_cold:gmin \
-  offset:tt:reltol offset:tt:gmin
+  offset:tt:reltol offset:tt:gmin \
+  history:tt:reltol history:tt:gmin history:ff_hot:reltol history:ff_hot:gmin \
+  latch_decide:tt:reltol latch_decide:tt:gmin latch_decide:ss_cold:reltol latch_decide:ss_cold:gmin \
+  pixel_leak:tt:reltol pixel_leak:tt:abstol pixel_leak:tt:vntol pixel_leak:tt:gmin \
+  pixel_leak:ff_hot:reltol pixel_leak:ff_hot:abstol pixel_leak:ff_hot:vntol pixel_leak:ff_hot:gmin
 
 .PHONY: tolerances
 

@@ -74,8 +74,8 @@ Cvalid    VALID  0  5f
 .save v(vdda) i(vdda) i(vbias)
 
 * Each clock edge costs about 20 time points. reltol 1e-3 is recorded against
-* 1e-4 in doc/tolerances.md. Device bypass stays off: it skips the slow ramps
-* of integrating pixels and relaxing followers.
+* 1e-4 in the table of simulator tolerances. Device bypass stays off: it skips
+* the slow ramps of integrating pixels and relaxing followers.
 .options reltol=1e-3 klu
 .tran 2n 684u 0 50n
 

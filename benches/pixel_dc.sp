@@ -76,9 +76,9 @@ let sink_i_ua = sink_i*1e6
 print sink_i_ua
 
 * Enable, from a supply ramp: IBIAS pin current and voltage 16 us after EN
-* falls, wake to 99% after EN rises at 20 us. While disabled the sink clamps
-* the bus to VSS, so the held bus then draws the clamp's current, not the
-* mirror's: the off current is read at the IBIAS pin.
+* falls, wake to 99% after EN rises at 20 us. While disabled the sink leaves
+* the bus floating (its floor, M9, turns off with the mirror), so the held bus
+* draws only leakage: the off current is read at the IBIAS pin.
 tran 1n 24u 0 5n uic
 let isink = -i(vbus2)
 meas tran off_bus find isink at=19u

@@ -15,11 +15,7 @@
 .model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_window4.vvp"]
 .include $ROOT/spice/column.sp
 
-* The logic's input bridges cross their thresholds on the supply ramp. With
-* a 2 us ramp ngspice rejected, at ss_cold, a step that d_cosim had already
-* run past (a time reversal in the Icarus shim, which cannot step back); a
-* 1.5 us ramp gave none at any corner or in 20 mismatch samples at tt.
-.param t_ramp   = 1.5u
+.param t_ramp   = 2u
 .param t_reset  = 3u
 .param t_start  = 4.1u
 .param t_stop   = 47.5u

@@ -43,8 +43,9 @@ The first table holds the findings of the review before design.
      - pfet_01v8_lvt diode loads with a cross-coupled lvt pair that cancels
        0.4 of their conductance (gain 5 at 0.94 V common mode); lvt latch
        inputs.
-     - latch_decide at ss_cold, through the real preamp: output common mode
-       0.936 V, 1 mV decided in 1.21 ns and 1.14 ns (budget 20 ns).
+     - latch_decide at ss_cold, through the real preamp from a supply ramp:
+       output common mode 0.936 V, 1 mV at the latch decided in 1.04 ns
+       (positive) and 0.98 ns (negative), budget 20 ns.
    * - 3
      - SEL fell on the strobe edge and a registered DEC wrote each store with
        the previous slot's decision.
@@ -147,3 +148,128 @@ The second table holds the cases of the second reading.
      - serious
      - A configuration of kind analog for the drawn core.
      - Not built yet: listed in ``signoff/pending`` as core_layout.
+
+2. Review of the first transistor column
+========================================
+
+The first whole column was rerun from a fresh clone, its waveforms at tt
+were read pixel by pixel, and each finding was checked by rerunning the
+committed netlists with one option changed. The table gives each finding with
+the fix taken and the run that covers it. Figures of the specification's rows
+come from the whole ``signoff run`` of both configurations named in the
+README; the tolerance figures from ``make tolerances`` (the table
+Simulator tolerances).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 11
+     - The column deck set device bypass (``reltol=1e-3 klu bypass=1``),
+       which skips slowly moving devices: rebuild read 10.45 % at tt with it
+       and 1.52 % without, and the FD swing for equal charge fell from
+       157 mV at EXP 0 to 126 mV at EXP 4.
+     - serious
+     - No bench sets bypass. Each tolerance option a bench keeps is recorded
+       against a tenfold tighter one. The bus clamp, added while bypass hid
+       the cause, is removed.
+     - Simulator tolerances: column rebuild at tt 1.17 % at gmin 1e-15 and
+       1.16 % at 1e-16; at fs_hot 3.35 % and 3.36 %; reltol 1e-3 against
+       1e-4 as listed there. Rebuild at every corner in the README.
+   * - 12
+     - A pixel's own read leaves a history on its FD (0.47 mV 20 us later at
+       ss_cold in a two-pixel run), and the bus clamp left 4.6 mV of FD hold
+       drift over 32 us at ff_hot.
+     - serious
+     - The clamp is replaced by a bus floor that holds the enabled, idle bus
+       near 0.15 V and leaves a disabled bus floating. A history bench is a
+       row of the column's configuration, budget 0.5 mV.
+     - pixel_leak at ff_hot: 0.27 mV of hold drift. history row: 2.1 to
+       3.8 mV at the five corners, missed and pending (the follower's source
+       recovers from the bus level only through subthreshold current).
+   * - 13
+     - Without bypass the column transient takes about 1100 s at tt, and CI
+       would pass 30 minutes on 8 cores.
+     - risk
+     - Kit inverters instead of buffers for the 39 drivers and outputs; a
+       sine clock and inverters at the logic's inputs were tried and
+       dropped (time reversals in the co-simulation).
+     - Column run time per corner in the README; above the 600 s target, so
+       pending as column_cpu.
+   * - 14
+     - ``make column`` ended in make's Error 1 while a row was missed and
+       never printed the per-pixel table.
+     - minor
+     - The target prints the table and each row's state whatever they are,
+       and fails only where the run wrote no figures.
+     - ``make column`` from a fresh clone.
+
+3. Review of the changed plan
+=============================
+
+The changes above (the sink's bus floor in place of its clamp, inverter
+drivers, the logic's two parameters for short benches, the window-4, history
+and drawn-core benches) were reviewed with only the specification and a
+description of the changed plan at hand, by hand calculation. The findings
+and their cover follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 3.1
+     - The description gave gmin 1e-15 to the block benches only; at the
+       default 1e-12 a junction on PD would lose 3.2 % of an EXP-0 pixel's
+       drop over 640 us.
+     - serious
+     - None needed: gmin 1e-15 is in the configuration's options, which
+       every run takes, the column's too. Recorded against 1e-16.
+     - Simulator tolerances: rebuild moves by 0.01 points at tt and fs_hot.
+   * - 3.2
+     - The open history row lands on the rebuild row: the 25 pA pixel is
+       last read in window 4 and carries up to 3.8 mV (1.9 % of reading)
+       into its mantissa 41 to 80 us later.
+     - serious
+     - No fix in the pixel yet; the proposed one (lifting the bus before SEL
+       falls) is not tried. The rebuild row at every corner carries the
+       effect as it is.
+     - rebuild at every corner in the README; history pending.
+   * - 3.3
+     - The sink's sizes as described gave an output of 0.18 uA, not the
+       1.48 uA measured.
+     - minor
+     - The description was wrong; the schematic's sizes are those simulated
+       and drawn (LVS matches).
+     - pixel_dc at every corner: 1.48 to 1.49 uA.
+   * - 3.4
+     - Pixel 0's 130 mV and the threshold may be referred to different
+       nodes, FD and bus.
+     - risk
+     - Both are referred to FD: pixel 0's drop is measured at FD and the
+       replica's gate sits 120 mV below the supply, as a pixel's FD does.
+     - window4 row at every corner.
+   * - 3.5
+     - The CMP input buffer can cross the bridge thresholds slowly on the
+       supply ramp when the latch powers up high.
+     - risk
+     - None in the circuit; a run that meets a time reversal is void and
+       fails.
+     - column and window4 benches at every corner and in 20 mismatch
+       samples.
+   * - 3.6
+     - reltol 1e-3 in the column transient may move rebuilt values by a
+       share comparable to the 2 % model limit.
+     - risk
+     - reltol 1e-3 is kept only where its figures agree with 1e-4 within a
+       tenth of the margin.
+     - Simulator tolerances, rebuild at tt and fs_hot.

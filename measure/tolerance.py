@@ -6,7 +6,6 @@ import argparse
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,12 +15,14 @@ WORK = Path("build/tolerance")
 
 # Bench, figure, bound kind and bound, as the specification's rows hold them
 FIGURES = {
-    "column": [("rebuild_err_pct", "max", 7.0), ("function_faults", "max", 0.0)],
+    "column": [("rebuild_err_pct", "max", 7.0), ("function_faults", "max", 0.0), ("power_uw", "max", 11.0)],
     "swing": [("swing_v", "min", 0.5)],
     "settle": [("settle_err_mv", "max", 1.0)],
     "inl": [("inl_pct", "max", 1.0)],
-    "offset": [("offset_mv", "abs", 10.0)],
+    "offset": [("offset_mv", "max", 10.0)],  # sigma of the samples
     "history": [("history_mv", "max", 0.5)],
+    "latch_decide": [("decide_ns", "max", 20.0), ("preamp_cm_v", "min", 0.8)],
+    "pixel_leak": [("fd_drift_mv", "abs", 1.0), ("leak_total_pa", "abs", 0.05)],
     "window4": [("window4_faults", "max", 0.0), ("w4_mantissa_mv", "max", 420.0)],
 }
 
@@ -56,13 +57,25 @@ def deck_options(deck_text):
 # Figures
 # ----------------------------------------------------------------------------
 def parse_figures(text, bench, corner):
-    """{name: value} from the 'BENCH CORNER: a=1, b=2' line that signoff sim prints."""
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", text, re.MULTILINE)
+    """{name: value} from the 'BENCH CORNER: a=1, b=2' line that signoff sim prints.
+
+    Over mismatch samples each figure reads 'low..high(sigma S)' and S is taken.
+    """
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}( mismatch)?: (.*)$", text, re.MULTILINE)
     if not match:
         raise ToleranceError(f"no figures of {bench} at {corner}")
+    items = re.sub(r" and \d+ more$", "", match.group(2).strip())
     figures = {}
-    for item in match.group(1).split(", "):
+    for item in re.split(r", (?=\w+=)", items):
         name, _, value = item.partition("=")
+        value = value.strip()
+        sigma = re.fullmatch(r"\S+\.\.\S+\(sigma ([-+0-9.eE]+)\)", value)
+        if match.group(1) and sigma:
+            figures[name.strip()] = float(sigma.group(1))
+            continue
+        if re.fullmatch(r"\S+\.\.\S+", value):
+            figures[name.strip()] = value  # a range over repeated prints
+            continue
         try:
             figures[name.strip()] = float(value)
         except ValueError as error:
@@ -89,6 +102,12 @@ def agrees(value, tighter, kind, bound):
     if room == 0:
         return value == tighter
     return abs(value - tighter) <= room / 10
+
+
+def verdict_of(value, tighter, kind, bound):
+    if margin(value, kind, bound) < 0 and margin(tighter, kind, bound) < 0:
+        return "row missed at both"
+    return "agrees" if agrees(value, tighter, kind, bound) else "differs"
 
 
 # ----------------------------------------------------------------------------
@@ -128,14 +147,38 @@ def _tighten_lines(deck, option):
     raise ToleranceError(f"option {option} not found in the deck")
 
 
-def run(bench, corner, option):
+def logged_figures(text):
+    """{name: value} from the 'name = number' lines of a run's logs."""
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+
+
+def run_folder(config, bench, corner):
+    return Path("build/signoff") / f"{config.stem}.sim.{bench}" / "spec" / bench / corner
+
+
+def ngspice_seconds(config, bench, corner):
+    """ngspice's own elapsed time for the run, where one run made the figures."""
+    log = run_folder(config, bench, corner) / "run.log"
+    match = re.search(r"Total elapsed time \(seconds\) = ([0-9.]+)", log.read_text()) if log.exists() else None
+    return float(match.group(1)) if match else None
+
+
+def run(bench, corner, option, reuse=False):
     config = variant_config(bench, corner, option)
-    start = time.monotonic()
-    result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
-                            capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    (config.with_suffix(".out")).write_text(result.stdout + result.stderr)
-    return parse_figures(result.stdout, bench, corner), seconds
+    output = config.with_suffix(".out")
+    if not (reuse and output.exists()):
+        result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
+                                capture_output=True, text=True)
+        output.write_text(result.stdout + result.stderr)
+    figures = parse_figures(output.read_text(), bench, corner)
+    # signoff sim cuts a long line short; the run's own logs hold the rest
+    for log in ("run.log", "post.log"):
+        path = run_folder(config, bench, corner) / log
+        if path.exists():
+            for name, value in logged_figures(path.read_text()).items():
+                figures.setdefault(name, value)
+    return figures, ngspice_seconds(config, bench, corner)
 
 
 def setting(bench, option):
@@ -148,11 +191,20 @@ def setting(bench, option):
         return option_value(config["spice"]["options"], option)
 
 
+def _power(value):
+    return re.sub(r"e([-+])0*(\d)", r"e\1\2", f"{value:.0e}")
+
+
+def _seconds(value):
+    return "-" if value is None else f"{value:.0f}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="figures at each option and tenfold tighter")
     parser.add_argument("cases", nargs="+", help="BENCH:CORNER:OPTION, e.g. column:tt:reltol")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--table", default="doc/tolerances.md")
+    parser.add_argument("--reuse", action="store_true", help="read runs already made in build/tolerance")
     args = parser.parse_args()
 
     cases = [tuple(case.split(":")) for case in args.cases]
@@ -161,7 +213,7 @@ def main():
             raise ToleranceError(f"bad case {':'.join(case)}")
     jobs = sorted({(b, c, "") for b, c, _ in cases} | set(cases))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+        results = dict(zip(jobs, pool.map(lambda job: run(*job, reuse=args.reuse), jobs)))
 
     rows = []
     for bench, corner, option in cases:
@@ -169,12 +221,12 @@ def main():
         tight, tight_seconds = results[(bench, corner, option)]
         value = setting(bench, option)
         for figure, kind, bound in FIGURES[bench]:
-            if figure not in base or figure not in tight:
-                raise ToleranceError(f"{bench} at {corner} printed no {figure}")
-            verdict = "agrees" if agrees(base[figure], tight[figure], kind, bound) else "differs"
-            rows.append(f"| {bench} | {corner} | {option} {value:g} against {value / 10:g} | {figure} "
+            if not all(isinstance(result.get(figure), float) for result in (base, tight)):
+                raise ToleranceError(f"{bench} at {corner} printed no single {figure}")
+            verdict = verdict_of(base[figure], tight[figure], kind, bound)
+            rows.append(f"| {bench} | {corner} | {option} {_power(value)} against {_power(value / 10)} | {figure} "
                         f"| {base[figure]:g} | {tight[figure]:g} | {margin(tight[figure], kind, bound):g} "
-                        f"| {verdict} | {base_seconds:.0f} / {tight_seconds:.0f} |")
+                        f"| {verdict} | {_seconds(base_seconds)} / {_seconds(tight_seconds)} |")
 
     table = Path(args.table)
     old = table.read_text().splitlines() if table.exists() else []
@@ -183,12 +235,14 @@ def main():
     header = [
         "# Simulator tolerances",
         "",
-        "Generated by `measure/tolerance.py` (`make tolerances`), from `signoff sim` runs of the",
-        "schematic netlists outside CI. Each option that a bench keeps is run once at its",
+        "Generated by `measure/tolerance.py` (`make tolerances`), from `signoff sim` runs outside",
+        "CI of the netlists that signoff simulates: the drawn core extracted wherever a bench",
+        "instantiates it, every other block schematic. Each option that a bench keeps is run once at its",
         "setting and once ten times tighter, the rest unchanged. A setting stands where its",
         "figure lies within a tenth of the margin that the tighter run leaves to the limit.",
+        "A row missed at both settings has no margin, and only the two figures are given.",
         "",
-        "| Bench | Corner | Option | Figure | At setting | Tighter | Margin | Verdict | Run time (s) |",
+        "| Bench | Corner | Option | Figure | At setting | Tighter | Margin left | Verdict | ngspice time (s) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     table.write_text("\n".join(header + sorted(kept + rows)) + "\n")

@@ -64,8 +64,9 @@ module timebase #(
 
   // Frame counter; frames run back to back while start is high. A short
   // bench skips SKIP_CYCLES after the frame's release, so that the release
-  // stands for checkpoint k's: SKIP_CYCLES must be T_CYCLES - T_CYCLES/2^k,
-  // or the skip ends inside a window.
+  // stands for checkpoint k's. SKIP_CYCLES must be T_CYCLES - T_CYCLES/2^k:
+  // any other value puts the release off a checkpoint and may end the skip
+  // inside a window.
   always_comb begin
     next_run   = run;
     next_cycle = cycle + 1'b1;

@@ -4,8 +4,8 @@
 
 import pytest
 
-from measure.tolerance import (ToleranceError, agrees, deck_options, margin, option_value,
-                               parse_figures, tighten)
+from measure.tolerance import (ToleranceError, agrees, deck_options, logged_figures, margin,
+                               option_value, parse_figures, tighten, verdict_of)
 
 
 def test_tighten_divides_by_ten_and_keeps_the_rest():
@@ -32,6 +32,24 @@ def test_figures_of_the_right_bench_and_corner():
             "settle ss_cold: settle_err_mv=0.7, settle_step_mv=600\n")
     assert parse_figures(text, "settle", "ss_cold") == {"settle_err_mv": 0.7, "settle_step_mv": 600.0}
     assert parse_figures(text, "settle", "tt")["settle_err_mv"] == 0.0004
+
+
+def test_a_range_is_kept_apart_from_single_figures():
+    figures = parse_figures("inl tt: vr_at=0.99..1.01, inl_pct=0.19\n", "inl", "tt")
+    assert figures == {"vr_at": "0.99..1.01", "inl_pct": 0.19}
+
+
+def test_a_cut_line_keeps_its_leading_figures():
+    text = "column tt: function_faults=0, rebuild_err_pct=1.17, pixel3_man_mv=104.2 and 26 more\n"
+    assert parse_figures(text, "column", "tt") == {"function_faults": 0.0, "rebuild_err_pct": 1.17,
+                                                   "pixel3_man_mv": 104.2}
+
+
+def test_mismatch_samples_give_their_sigma():
+    text = "offset tt mismatch: offset_mv=-6.25..5.62(sigma 2.84), t_up=6.8e-06..8.6e-06(sigma 3.1e-07)\n"
+    figures = parse_figures(text, "offset", "tt")
+    assert figures["offset_mv"] == 2.84
+    assert figures["t_up"] == 3.1e-07
 
 
 def test_missing_or_garbled_figures_fail():
@@ -62,3 +80,15 @@ def test_agreement_is_a_tenth_of_the_margin():
     # a zero-count row must match exactly
     assert agrees(0, 0, "max", 0)
     assert not agrees(1, 0, "max", 0)
+
+
+def test_logged_figures_take_whole_lines_only():
+    text = "fd_drift_mv = 0.273\nnote: fd_drift = 3\nleak_total_pa = -0.03\nwidth = 1u\n"
+    assert logged_figures(text) == {"fd_drift_mv": 0.273, "leak_total_pa": -0.03}
+
+
+def test_a_row_missed_either_way_is_said_so():
+    assert verdict_of(2.42, 2.46, "max", 0.5) == "row missed at both"
+    assert verdict_of(0.4, 0.6, "max", 0.5) == "differs"
+    assert verdict_of(0.6, 0.4, "max", 0.5) == "differs"
+    assert verdict_of(0.27, 0.274, "abs", 1.0) == "agrees"

@@ -31,9 +31,9 @@ The settle, swing and history benches simulate the extraction of the drawn core.
 | pixel | Pixel store writes, four ones and four zeros (pixel_store) | at most 0 faults | 0 faults, met | 0 faults, met | 0 faults, met | 0 faults, met |
 | sink and sample-and-hold | Bus and sample-and-hold error 1.5 us after a full-swing step, eight pixels loading (settle) | at most 1 mV | 0.0038 mV, met | 0.0483 mV, met | 0.0151 mV, met | 0.06 mV, met |
 | pixel, sink and sample-and-hold | Column output swing (swing) | at least 0.5 V | 0.6077 V, met | 0.7115 V, met | 0.6157 V, met | 1.021 V, met |
-| comparator | Comparator decides 1 mV at the latch (comparator_decide) | at most 20 ns | 1.257 ns, met | 0.594 ns, met | 1.257 ns, met | **not measured** |
-| comparator | Preamplifier output common mode (comparator_common_mode) | at least 0.8 V | 0.9363 V, met | 1.211 V, met | 0.9363 V, met | **not measured** |
-| comparator | Preamplifier gain (comparator_gain) | at least 4, at most 6 | 5.105, met | 5.547, met | 5.105, met | **not measured** |
+| comparator | Comparator decides 1 mV at the latch (comparator_decide) | at most 20 ns | 1.041 ns, met | 0.544 ns, met | 1.041 ns, met | 0.334 ns, met |
+| comparator | Preamplifier output common mode (comparator_common_mode) | at least 0.8 V | 0.9363 V, met | 1.211 V, met | 0.9363 V, met | 1.571 V, met |
+| comparator | Preamplifier gain (comparator_gain) | at least 4, at most 6 | 5.106, met | 5.548, met | 5.106, met | 5.601, met |
 | pixel and sink | Read history: an idle pixel's FD after eight reads of a neighbour, and a pixel's own FD 20 us and 40 us after its read, against undisturbed twins (history) | at most 0.5 mV | **2.513 mV, missed** | **2.74 mV, missed** | **2.962 mV, missed** | **2.837 mV, missed** |
 
 ## 3. Rows not met
@@ -42,9 +42,6 @@ The rows below failed at a crossing.
 
 - pixel_leakage at fast_hot_low: 0.7873 pA (at least -0.05, at most 0.05 pA)
 - pixel_leakage at fast_passives_high: 0.2906 pA (at least -0.05, at most 0.05 pA)
-- comparator_decide at fast_passives_high: not measured: 1 of 1 runs gave no value: at fast_passives_high, the measure q_positive found nothing, and other figures rest on it; see build/crossings/latch_decide.fast_passives_high/spec/latch_decide/fast_passives_high/run.log
-- comparator_common_mode at fast_passives_high: not measured: 1 of 1 runs gave no value: at fast_passives_high, the measure q_positive found nothing, and other figures rest on it; see build/crossings/latch_decide.fast_passives_high/spec/latch_decide/fast_passives_high/run.log
-- comparator_gain at fast_passives_high: not measured: 1 of 1 runs gave no value: at fast_passives_high, the measure q_positive found nothing, and other figures rest on it; see build/crossings/latch_decide.fast_passives_high/spec/latch_decide/fast_passives_high/run.log
 - history at slow_cold: 2.513 mV (at most 0.5 mV)
 - history at fast_hot_low: 2.74 mV (at most 0.5 mV)
 - history at slow_passives_low: 2.962 mV (at most 0.5 mV)

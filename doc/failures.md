@@ -90,8 +90,18 @@ a 10 fF FD capacitor with a lower-charge follower (readout offset 273 mV down
 to about 60 mV), the bus clamp (17.9 % to 14.1 %), and, in a 160 us frame,
 releasing SEL a quarter slot early so that every pixel is selected from a low
 bus (no change, not kept). With SEL released at the decision edge (below) the
-whole run gave 10.5 % at tt and 10.9 % at ss_cold. The row stays open with its
-figure.
+whole run gave 10.5 % at tt and 10.9 % at ss_cold.
+Cause: the column deck set ngspice's device bypass, which skips evaluating a
+device whose terminal voltages moved less than the tolerance since its last
+evaluation. An integrating pixel and an idle follower relaxing in
+subthreshold are exactly such devices, so the stored charges drifted: equal
+photocharge gave 135 mV of FD swing at EXP 4 and 126 mV at EXP 0, and an idle
+FD disturbed by a neighbour's reads stayed 0.4 to 0.8 mV off. Without bypass
+the same netlists give 1.5 % at tt. Fix: no bench sets bypass, and every
+tolerance a bench keeps is recorded against a tenfold tighter one (the
+table Simulator tolerances). Of the three attempts above, the FD capacitor stays (it
+removed a real 273 mV offset), the early SEL release was not kept, and the bus
+clamp is removed (entry on FD hold drift).
 
 ## Column transient over its CPU budget
 The full frame at tt took 706 s on one thread under `signoff sim` against a
@@ -103,6 +113,24 @@ third of the time at 1e-4), device bypass (about a third less again), no
 maximum step (slower) and a 25 ns one (no change), and a clock source with
 tanh edges and no breakpoints (2.4 times fewer points, but the Icarus bridge
 then reports time reversals, which void the run; not kept).
+Without bypass the frame takes about 1100 s at tt, so three more attempts were
+made, each first on the first 40 us of the frame at tt:
+- A 4 MHz sine clock squared by the input buffer, which has no breakpoints:
+  half the time points, but 7.1 Newton iterations a point against 4.4 and
+  1,480 rejected points, and two time reversals in the Icarus bridge, which
+  void the run. Not kept.
+- Kit inverters for the 39 drivers and outputs, with the logic handing each its
+  complement: 2.7 ms of device evaluation an iteration against 3.3 ms, and 18 %
+  fewer iterations, 37 % less CPU time side by side with the baseline. Kept
+  for the drivers and outputs.
+- The same inverters at the logic's four inputs. Their outputs rise with the
+  supply ramp while their inputs are held low, and the window-4 bench then met
+  time reversals at ss_cold. Not kept: the inputs stay buffers.
+The frame at tt then took 891 s of CPU time on one thread, with six other runs
+beside it, against 600 s. The row stays in signoff/pending with its figure.
+Every idle clock edge still costs about 20 time points: ngspice restarts its
+step at a tenth of the last one after each breakpoint and can only double it
+on each accepted point, and every device of the column is evaluated at each.
 
 ## DEC sagged while setting every store
 When all eight stores are set at once (after the transfer), DEC drives eight
@@ -193,27 +221,29 @@ selected at the same instants.
 
 ## Comparator bench measured nothing at ff with passives high
 At the crossing of ff, 1.98 V and 70 C with resistors and capacitors high,
-latch_decide printed no decision time. Its transient starts from an operating
-point that leaves the SR latch metastable (Q = QB = 0.86 V), and the first
-decision, on a negative input of 1 mV at the latch, came out with Q high. The
-second, positive, decision then left Q high with no edge to measure. The third
-decision, negative again, came out right, so the comparator decided both signs
-once it had left the metastable start. Open: the bench needs a start from a
-supply ramp, or a first decision that is not measured.
-
-## Time reversal in the logic's co-simulation on the supply ramp
-The first window-4 runs at ss_cold stopped being judged at 1.40 us with
-"time reversal in Icarus Shim VPI". On the 2 us supply ramp the logic's input
-inverters cross the bridge thresholds slowly, the reset reaches the logic,
-and ngspice then went back on a step that d_cosim had already run past,
-which the co-simulation cannot undo. The column bench at its reltol of 1e-3
-passed the same ramp. Short runs of the first 3 us failed again with ramps of
-2.0 and 2.2 us and passed with 1.5, 1.8 and 2.5 us; a 0.2 us ramp failed at
-every corner, and holding the logic's inputs idle through the ramp failed in
-one mismatch sample out of six. Fix in the window-4 bench: a 1.5 us ramp,
-which passed at all five corners and in 20 mismatch samples at tt. Any
-bench that co-simulates the logic can meet it, so each run's log is read for
-it and a run that shows it is void.
+latch_decide printed no decision time. Its transient started from an
+operating point that left the SR latch metastable (Q = QB = 0.86 V), and the
+latch fell to Q low within 25 ns. The first decision, negative, then had to
+keep Q low and came out with Q high, so the second, positive, decision left
+no edge to measure.
+Cause: the operating point left the latch in no defined state, so the first
+decision could be a repeat rather than a change. Also, the bench stepped its
+threshold by half its drive, so the latch saw 0.5 mV, not 1 mV. The
+comparator leans towards the opposite of its last decision. At this corner,
+from a ramped start, keeping Q low took between 0.50 and 0.62 mV at the latch
+and keeping Q high between 0.25 and 0.50 mV, while every change of decision
+came out right at 0.25 mV. Referred to the preamplifier's input that is about
+0.1 mV, small against the offset row.
+Fix: the bench ramps supply, enable, bias and inputs from 0 with the clock
+held low, and two decisions that are not measured take the latch out of its
+power-up state. It drives exactly 1 mV at the latch, from the gain of a first
+run. Each measured decision follows a repeat of the sign before it, so a
+wrong repeat leaves no edge, and a decision that has not held 400 ns after
+the clock leaves no figure. The preamplifier's gain and common mode are read
+in the transient 2 ns before the measured decisions. The comparator now
+decides 1 mV in 0.334 ns at this crossing (common mode 1.571 V, gain 5.60)
+and in 1.041 ns at ss_cold and at the slow and cold crossing, which read
+1.257 ns before, at 0.5 mV.
 
 ## Follower relaxation read as pixel leakage
 pixel_leak once held its bus at 0.6 V through 10 Mohm, as if it floated there
