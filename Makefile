@@ -21,7 +21,7 @@ all: netlists drivers rtl layout
 # ----------------------------------------------------------------------------
 # Set-up: Python packages, and the tools the flow calls
 # ----------------------------------------------------------------------------
-TOOLS := ngspice xschem iverilog signoff
+TOOLS := ngspice xschem iverilog magic signoff
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt

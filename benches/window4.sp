@@ -45,7 +45,8 @@ Rthr      VTHR_REP   VTHR   1k
 
 * Photodiodes
 * Each pixel's current sets its drop at its own strobe, 32.375 us + i us
-* after the release, from the capacitance that PD and FD present together.
+* after the release, from the capacitance that PD and FD present together;
+* the drop is the integrated fall, without the pull of the pixel's select.
 * Pixel 0 sits 130 mV below its release at its strobe; the others run from
 * well above the threshold to well below it, in mixed order. The post
 * measures pixel 0's drop and reruns with c_pixel corrected where it is off;

@@ -69,8 +69,10 @@ The first table holds the findings of the review before design.
      - Threshold at FD = 120 mV + pedestal + RSS of the comparator's 3 sigma
        over the follower gain and the follower pair's 3 sigma; follower
        W*L >= 1 um2.
-     - offset row, 40 samples at tt: sigma 2.81 mV. Mismatch samples of the
-       column run against the 420 mV bound have not been run.
+     - offset row, 40 samples at tt: sigma 2.84 mV. column_mismatch row, the
+       whole column through window 4 in 20 mismatch samples at tt: the worst
+       unmarked pixel projects to 238 mV at FD (limit 420 mV), and the
+       threshold at FD spreads from 73 to 120 mV.
    * - 6
      - Scaling before subtracting the dark pixel multiplies the pedestal by
        2^EXP - 1.
@@ -135,8 +137,10 @@ The second table holds the cases of the second reading.
      - serious
      - function_faults also counts every pixel that is 130 mV or more below
        its release level when its slot starts and is left unmarked.
-     - Counted at all five corners: 0. A short window-4 run with a pixel
-       placed at 130 mV has not been built (pending, window4_run).
+     - Counted at all five corners: 0. The window4 row runs the whole column
+       from checkpoint 3's release through checkpoint 4 with pixel 0 placed
+       130 mV below its release at its slot-0 decision: marked, 0 faults at
+       all five corners.
    * - 2.3
      - Pixel 0 was selected on the edge that closes the shutter.
      - serious
@@ -147,7 +151,9 @@ The second table holds the cases of the second reading.
      - No planned run checks DRC, LVS or the extracted core.
      - serious
      - A configuration of kind analog for the drawn core.
-     - Not built yet: listed in ``signoff/pending`` as core_layout.
+     - ``signoff/core.toml``: drc, lvs and pex of the drawn core, and its
+       settle row on the extraction at every corner. The column, swing,
+       settle, inl, history and window-4 benches simulate the extraction.
 
 2. Review of the first transistor column
 ========================================
@@ -256,8 +262,11 @@ and their cover follow.
        nodes, FD and bus.
      - risk
      - Both are referred to FD: pixel 0's drop is measured at FD and the
-       replica's gate sits 120 mV below the supply, as a pixel's FD does.
-     - window4 row at every corner.
+       replica's gate sits 120 mV below the supply. Selecting a pixel pulls
+       its FD down 33 to 42 mV through the follower, so the threshold seen
+       as integrated drop is lower than planned (94 mV at tt, 83 mV at
+       ff_hot), which marks pixels early and keeps the 420 mV bound.
+     - window4 row at every corner: pixel 0 marked, threshold 83 to 94 mV.
    * - 3.5
      - The CMP input buffer can cross the bridge thresholds slowly on the
        supply ramp when the latch powers up high.

@@ -27,6 +27,10 @@ FIGURES = {
 }
 
 
+# Benches whose row is a statistic over mismatch samples; the rest run nominal
+SAMPLED = {"offset"}
+
+
 class ToleranceError(ValueError):
     pass
 
@@ -168,7 +172,8 @@ def run(bench, corner, option, reuse=False):
     config = variant_config(bench, corner, option)
     output = config.with_suffix(".out")
     if not (reuse and output.exists()):
-        result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner],
+        samples = [] if bench in SAMPLED else ["--samples", "0"]
+        result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, *samples],
                                 capture_output=True, text=True)
         output.write_text(result.stdout + result.stderr)
     figures = parse_figures(output.read_text(), bench, corner)
