@@ -134,7 +134,8 @@ TOLERANCE_CASES := \
   history:tt:reltol history:tt:gmin history:ff_hot:reltol history:ff_hot:gmin \
   latch_decide:tt:reltol latch_decide:tt:gmin latch_decide:ss_cold:reltol latch_decide:ss_cold:gmin \
   pixel_leak:tt:reltol pixel_leak:tt:abstol pixel_leak:tt:vntol pixel_leak:tt:gmin \
-  pixel_leak:ff_hot:reltol pixel_leak:ff_hot:abstol pixel_leak:ff_hot:vntol pixel_leak:ff_hot:gmin
+  pixel_leak:ff_hot:reltol pixel_leak:ff_hot:abstol pixel_leak:ff_hot:vntol pixel_leak:ff_hot:gmin \
+  window4:tt:reltol window4:tt:gmin window4:ss_cold:reltol window4:ss_cold:gmin
 
 .PHONY: tolerances
 

@@ -65,6 +65,29 @@ class Signals:
 # ----------------------------------------------------------------------------
 # Analysis
 # ----------------------------------------------------------------------------
+def reset_pulses(signals, vdd, start_after):
+    """(start, end) of each low pulse of the pixels' RST_N after start-up."""
+    reset_n = signals.get("v(xcol.rst_n_pix)")
+    return [(start, end) for start, end in high_intervals(signals.time, vdd - reset_n, vdd / 2)
+            if start > start_after]
+
+
+def clear_pulses(signals, half):
+    """A finder of the last store clear (WR0 high) within a reset pulse."""
+    wr0 = signals.get("v(xcol.wr0)")
+    wr0_rises = crossings(signals.time, wr0, half, "rise")
+    wr0_falls = crossings(signals.time, wr0, half, "fall")
+
+    def clear_pulse(start, end):
+        rises = wr0_rises[(wr0_rises > start) & (wr0_rises < end)]
+        falls = wr0_falls[(wr0_falls > start) & (wr0_falls < end + 50e-9)]
+        if not len(rises) or not len(falls):
+            return None
+        return float(rises[-1]), float(falls[-1])
+
+    return clear_pulse
+
+
 def analyse(vectors, currents, start_after=0.0):
     signals = Signals(vectors)
     time = signals.time
@@ -81,22 +104,10 @@ def analyse(vectors, currents, start_after=0.0):
         return at(name, instant) > half
 
     # Frame timing from the pixel lines
-    reset_n = signals.get("v(xcol.rst_n_pix)")
-    low = [(start, end) for start, end in high_intervals(time, vdd - reset_n, half)
-           if start > start_after]
+    low = reset_pulses(signals, vdd, start_after)
     if not low:
         raise ColumnError("no reset pulse after start-up")
-    wr0 = signals.get("v(xcol.wr0)")
-    wr0_rises = crossings(time, wr0, half, "rise")
-    wr0_falls = crossings(time, wr0, half, "fall")
-
-    def clear_pulse(start, end):
-        rises = wr0_rises[(wr0_rises > start) & (wr0_rises < end)]
-        falls = wr0_falls[(wr0_falls > start) & (wr0_falls < end + 50e-9)]
-        if not len(rises) or not len(falls):
-            return None
-        return float(rises[-1]), float(falls[-1])
-
+    clear_pulse = clear_pulses(signals, half)
     first = clear_pulse(*low[0])
     if first is None:
         raise ColumnError("the frame start has no clear pulse")

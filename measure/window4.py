@@ -4,7 +4,7 @@
 
 from measure.column import (DEC_SETUP, MARKED_RESET_BAND, RELEASE_SETTLE, RESET_SEEN,
                             SELECT_SETTLE, SLOT_WRITE_DELAY, SURE_MARK, UNMARKED_MOVE,
-                            ColumnError, Signals)
+                            ColumnError, Signals, clear_pulses, reset_pulses)
 from measure.wave import crossings, high_intervals, value_at
 
 # Checkpoint 3's release to the transfer at T
@@ -41,22 +41,10 @@ def analyse(vectors, start_after=0.0, placed_pixel=0):
         return at(name, instant) > half
 
     # Frame release and checkpoint 4 from the pixel lines
-    reset_n = signals.get("v(xcol.rst_n_pix)")
-    low = [(start, end) for start, end in high_intervals(time, vdd - reset_n, half)
-           if start > start_after]
+    low = reset_pulses(signals, vdd, start_after)
     if len(low) < 2:
         raise ColumnError("the run ends before checkpoint 4's reset pulse")
-    wr0 = signals.get("v(xcol.wr0)")
-    wr0_rises = crossings(time, wr0, half, "rise")
-    wr0_falls = crossings(time, wr0, half, "fall")
-
-    def clear_pulse(start, end):
-        rises = wr0_rises[(wr0_rises > start) & (wr0_rises < end)]
-        falls = wr0_falls[(wr0_falls > start) & (wr0_falls < end + 50e-9)]
-        if not len(rises) or not len(falls):
-            return None
-        return float(rises[-1]), float(falls[-1])
-
+    clear_pulse = clear_pulses(signals, half)
     first = clear_pulse(*low[0])
     if first is None:
         raise ColumnError("the frame start has no clear pulse")

@@ -34,7 +34,7 @@ def main():
         axis.plot(time_us, vectors[f"v(xcol.xpix{pixel}.fd)"], linewidth=0.8, label=f"pixel {pixel}, {label}")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("floating diffusion (V)")
-    axis.set_title("One frame at tt, schematic: conditional resets at 320, 480, 560, 600 us after release", fontsize=9)
+    axis.set_title("One frame at tt, extracted core: conditional resets at 320, 480, 560, 600 us after release", fontsize=9)
     axis.set_ylim(0.8, 2.0)
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     axis.grid(alpha=0.3)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure.column import ColumnError, analyse, figures, photocurrents
+from measure.tests.lines import logic_line
 
 VDD = 1.8
 US = 1e-6
@@ -15,14 +16,7 @@ SLOPE = 20e-3 / US
 
 
 def pulses(intervals, low=0.0, high=VDD):
-    """A logic line, high over each interval, with 1 ns edges."""
-    points_t, points_v = [0.0], [low]
-    for start, end in sorted(intervals):
-        points_t += [start * US, start * US + 1e-9, end * US, end * US + 1e-9]
-        points_v += [low, high, high, low]
-    points_t.append(TIME[-1])
-    points_v.append(low)
-    return np.interp(TIME, points_t, points_v)
+    return logic_line(TIME, intervals, low, high)
 
 
 def shifted(vectors, name, start_us, end_us, step):

@@ -7,6 +7,7 @@ import pytest
 
 import measure.window4_post as post
 from measure.column import ColumnError
+from measure.tests.lines import logic_line
 from measure.window4 import analyse, figures
 
 VDD = 1.8
@@ -19,14 +20,7 @@ CHECKPOINT = (14.75, 15.25)
 
 
 def pulses(intervals, low=0.0, high=VDD):
-    """A logic line, high over each interval in us, with 1 ns edges."""
-    points_t, points_v = [0.0], [low]
-    for start, end in sorted(intervals):
-        points_t += [start * US, start * US + 1e-9, end * US, end * US + 1e-9]
-        points_v += [low, high, high, low]
-    points_t.append(TIME[-1])
-    points_v.append(low)
-    return np.interp(TIME, points_t, points_v)
+    return logic_line(TIME, intervals, low, high)
 
 
 def slot(pixel):

@@ -126,8 +126,10 @@ made, each first on the first 40 us of the frame at tt:
 - The same inverters at the logic's four inputs. Their outputs rise with the
   supply ramp while their inputs are held low, and the window-4 bench then met
   time reversals at ss_cold. Not kept: the inputs stay buffers.
-The frame at tt then took 891 s of CPU time on one thread, with six other runs
-beside it, against 600 s. The row stays in signoff/pending with its figure.
+The frame at tt then took 941 s of ngspice time on one thread, and at fs_hot
+932 s, each with seven other runs beside it on eight cores, against 600 s. In
+the whole `.ci/run` of commit b218a6c the five corners took 583 to 836 s (tt
+756 s). The row stays in signoff/pending with its figure.
 Every idle clock edge still costs about 20 time points: ngspice restarts its
 step at a tenth of the last one after each breakpoint and can only double it
 on each accepted point, and every device of the column is evaluated at each.

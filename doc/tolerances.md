@@ -63,3 +63,11 @@ A row missed at both settings has no margin, and only the two figures are given.
 | swing | sf_cold | reltol 1e-4 against 1e-5 | swing_v | 0.5876 | 0.5875 | 0.0875 | agrees | - / - |
 | swing | tt | gmin 1e-15 against 1e-16 | swing_v | 0.816 | 0.816 | 0.316 | agrees | - / - |
 | swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.816 | 0.8159 | 0.3159 | agrees | - / - |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 208.1 | 208.1 | 211.9 | agrees | 169 / 176 |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 169 / 176 |
+| window4 | ss_cold | reltol 1e-4 against 1e-5 | w4_mantissa_mv | 208.1 | 208.1 | 211.9 | agrees | 169 / 289 |
+| window4 | ss_cold | reltol 1e-4 against 1e-5 | window4_faults | 0 | 0 | 0 | agrees | 169 / 289 |
+| window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.82 | 206.81 | 213.19 | agrees | 182 / 177 |
+| window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 182 / 177 |
+| window4 | tt | reltol 1e-4 against 1e-5 | w4_mantissa_mv | 206.82 | 206.81 | 213.19 | agrees | 182 / 317 |
+| window4 | tt | reltol 1e-4 against 1e-5 | window4_faults | 0 | 0 | 0 | agrees | 182 / 317 |
