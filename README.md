@@ -94,8 +94,10 @@ threshold seen as integrated drop at FD is 83 to 94 mV over the corners and
 73 to 120 mV over the mismatch samples at tt.
 
 The column transient took 583 to 836 s of ngspice time a corner on one thread
-(tt 756 s), with the five corners and the window-4 samples side by side. That
-is over the 600 s target, which stands in `signoff/pending` as column_cpu.
+(tt 756 s), with the five corners and the window-4 samples side by side, and
+891 to 1322 s in a second whole run of the same netlists on a slower machine.
+That is over the 600 s target, which stands in `signoff/pending` as
+column_cpu.
 
 The column transient at tt gives each pixel as below (same run).
 
