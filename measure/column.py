@@ -88,6 +88,18 @@ def clear_pulses(signals, half):
     return clear_pulse
 
 
+def frame_release(signals, vdd, start_after):
+    """Reset pulses after start-up, the clear finder, and the frame's release."""
+    low = reset_pulses(signals, vdd, start_after)
+    if not low:
+        raise ColumnError("no reset pulse after start-up")
+    clear_pulse = clear_pulses(signals, vdd / 2)
+    first = clear_pulse(*low[0])
+    if first is None:
+        raise ColumnError("the frame start has no clear pulse")
+    return low, clear_pulse, first[1]
+
+
 def analyse(vectors, currents, start_after=0.0):
     signals = Signals(vectors)
     time = signals.time
@@ -104,14 +116,7 @@ def analyse(vectors, currents, start_after=0.0):
         return at(name, instant) > half
 
     # Frame timing from the pixel lines
-    low = reset_pulses(signals, vdd, start_after)
-    if not low:
-        raise ColumnError("no reset pulse after start-up")
-    clear_pulse = clear_pulses(signals, half)
-    first = clear_pulse(*low[0])
-    if first is None:
-        raise ColumnError("the frame start has no clear pulse")
-    release0 = first[1]
+    low, clear_pulse, release0 = frame_release(signals, vdd, start_after)
     shutter = crossings(time, signals.get("v(xcol.sh_n)"), half, "rise")
     shutter = shutter[shutter > release0]
     if not len(shutter):

@@ -4,7 +4,7 @@
 
 from measure.column import (DEC_SETUP, MARKED_RESET_BAND, RELEASE_SETTLE, RESET_SEEN,
                             SELECT_SETTLE, SLOT_WRITE_DELAY, SURE_MARK, UNMARKED_MOVE,
-                            ColumnError, Signals, clear_pulses, reset_pulses)
+                            ColumnError, Signals, frame_release)
 from measure.wave import crossings, high_intervals, value_at
 
 # Checkpoint 3's release to the transfer at T
@@ -41,14 +41,9 @@ def analyse(vectors, start_after=0.0, placed_pixel=0):
         return at(name, instant) > half
 
     # Frame release and checkpoint 4 from the pixel lines
-    low = reset_pulses(signals, vdd, start_after)
+    low, clear_pulse, release = frame_release(signals, vdd, start_after)
     if len(low) < 2:
         raise ColumnError("the run ends before checkpoint 4's reset pulse")
-    clear_pulse = clear_pulses(signals, half)
-    first = clear_pulse(*low[0])
-    if first is None:
-        raise ColumnError("the frame start has no clear pulse")
-    release = first[1]
     checkpoint_start, checkpoint_end = low[1]
     if checkpoint_end + SLOPE_TO > time[-1]:
         raise ColumnError("the run ends too soon after checkpoint 4 to judge its resets")
