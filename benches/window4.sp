@@ -12,7 +12,7 @@
 * The frame's release stands for checkpoint 3's and every pixel starts with
 * exponent 3, so window 4 follows 32 us after it. ngspice keeps a model's
 * first definition, so this one must come ahead of the column's.
-.model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_window4.vvp"]
+.model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_window4.vvp"] delay=55n
 .include $ROOT/spice/column.sp
 
 .param t_ramp   = 2u
@@ -27,8 +27,10 @@ Vddd      VDDD   0  pwl(0 0 {t_ramp} {vdd})
 Vbias     VIB    0  pwl(0 0 {t_ramp} {vdd})
 Vddr      VDDR   0  pwl(0 0 {t_ramp} {vdd})
 
-* Clock: 4 MHz, 1 ns edges, through its source resistance
-Vclk      CLK_SRC    0  pulse(0 {vdd} 0 1n 1n 124n 250n)
+* Clock: 4 MHz, 1.1 ns edges (10-90 %), through its source resistance.
+* Smooth edges set no breakpoints, so an idle edge costs a few time points
+* where a pulse source's restarts cost about twenty.
+Bclk      CLK_SRC    0  V = {vdd}*0.5*(1+tanh(80*sin(2*pi*4e6*(time-0.5n))))
 Rclk      CLK_SRC    CLK    1k
 Vrst      RST_SRC    0  pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
 Rrst      RST_SRC    RST_N  1k

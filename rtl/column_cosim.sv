@@ -23,6 +23,8 @@ module column_cosim #(
   // exponent START_EXPONENT. Both are 0 in the product.
   parameter int SKIP_CYCLES    = 0,
   parameter int START_EXPONENT = 0,
+  // Simulated time printed to the run's log every PROGRESS_US, 0 for none
+  parameter int PROGRESS_US    = 20,
   localparam int PIX_W = $clog2(N_PIX),
   localparam int EXP_W = $clog2(N_WDR + 1)
 ) (
@@ -71,5 +73,14 @@ module column_cosim #(
     for (int i = 0; i < PIX_W; i++) readout[EXP_W + i] = !pix[i];
     readout[EXP_W + PIX_W] = !valid;
   end
+
+  // Progress of a long run, flushed so that a log being written shows it
+  initial
+    if (PROGRESS_US > 0)
+      forever begin
+        #(PROGRESS_US * 1000);
+        $display("column: %0d us", $time / 1000);
+        $fflush;
+      end
 
 endmodule

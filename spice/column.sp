@@ -157,4 +157,7 @@ xo_valid L_VALID VSS VSS VDDD VDDD VALID sky130_fd_sc_hd__inv_1
 * Bridges at the logic's edge; thresholds follow the supply
 .model column_a2d adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
 .model column_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
-.model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_cosim.vvp"]
+* The logic's outputs leave 55 ns after the input that made them, longer
+* than a bench's largest step (50 ns): the bridge then never has to cut a
+* step ngspice has taken, which would send Icarus back in time
+.model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_cosim.vvp"] delay=55n

@@ -1,0 +1,237 @@
+# ============================================================================
+# model_bench.py      model against transistors at one corner
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from measure import model  # noqa: E402
+from measure.column import analyse, photocurrents  # noqa: E402
+from measure.rawfile import read_raw  # noqa: E402
+
+MODEL_RUN = ROOT / "build/model/model_run.vvp"
+START_AFTER = 3e-6
+PIXEL_MEASURES = [
+    "supply_v", "dark_release_v", "lit_release_v", "lit_050_s", "lit_100_s", "lit_150_s", "dark_before_v",
+    "dark_after_v", "lit_early_v", "lit_before_v", "lit_after_v", "pd_alone_a_v", "pd_alone_b_v",
+    "dark_held_v", "dark_selected_v", "dark_reset_v", "lit_held_v", "lit_selected_v", "lit_reset_v",
+    "clip_a_v", "clip_b_v",
+]
+
+HISTORY_MEASURES = ["own0_late", "quiet0_late", "own0_later", "quiet0_later",
+                    "own1_late", "quiet1_late", "own1_later", "quiet1_later"]
+
+# Threshold bench: release, strobes, and the drops its first pass spans
+RELEASE = 4.5e-6
+STROBES = np.array([40.5e-6 + 1e-6 * slot for slot in range(8)])
+FIRST_DROPS = (0.03, 0.17)
+THRESHOLD_PASSES = 3
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                   r"Timestep too small|Unable to open|interrupted due to error|"
+                   r"time is behind vtime|event is in the past|measure .* failed|"
+                   r"could not find a valid modelname", re.MULTILINE | re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def with_kit(text, environment):
+    """A bench deck with signoff's header and netlist included after its title."""
+    title, _, body = text.partition("\n")
+    return (f"{title}\n.include {environment['$SIGNOFF_HEADER']}\n"
+            f".include {environment['$SIGNOFF_NETLIST']}\n{body}")
+
+
+def expand(text, environment, cells, seen=()):
+    """The deck with $ROOT named, and the project's includes written out,
+    leaving out any file that defines a listed cell."""
+    def include(match):
+        path = match.group(1)
+        for name, value in environment.items():
+            path = path.replace(name, value)
+        if path in seen:
+            raise model.ModelError(f"{path} includes itself")
+        body = Path(path).read_text()
+        defined = set(name.lower() for name in SUBCKT.findall(body))
+        if defined & cells:
+            return f"* {path} left out: the listed cells come from the netlist"
+        return expand(body, environment, cells, seen + (path,))
+
+    text = INCLUDE.sub(include, text)
+    return text.replace("$ROOT", environment["$ROOT"])
+
+
+def simulate(folder, name, text):
+    """Run one deck in the folder; any ngspice error fails the bench."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    output = log.read_text(errors="replace")
+    found = ERROR.search(output)
+    if found or done.returncode != 0:
+        reason = found.group(0) if found else f"exit {done.returncode}"
+        raise model.ModelError(f"{name} failed: {reason} (see {log})")
+    return output
+
+
+def deck_parameter(text, name):
+    """A .param of a deck given once as a number with a unit prefix."""
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([0-9.eE+-]+)([pnuf]?)\s*$", text)
+    if len(found) != 1:
+        raise model.ModelError(f"the deck defines {name} {len(found)} times, not once as a number")
+    number, prefix = found[0]
+    return float(number) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[prefix]
+
+
+def with_currents(text, currents):
+    """The threshold deck with its eight photocurrents set."""
+    for pixel, current in enumerate(currents):
+        text, count = re.subn(rf"(?im)^(\.param\s+iph{pixel}\s*=\s*)\S+\s*$",
+                              rf"\g<1>{current * 1e12:.6f}p", text)
+        if count != 1:
+            raise model.ModelError(f"the threshold deck defines iph{pixel} {count} times, not once")
+    return text
+
+
+def threshold(folder, text, shared):
+    """FD at the strobe at which a released pixel's slot first marks it, found
+    in passes over the charge; returns it, and the charge and its bracket."""
+    trials, levels = [], {}
+    charges = np.linspace(FIRST_DROPS[0] * shared, FIRST_DROPS[1] * shared, len(STROBES))
+    for number in range(THRESHOLD_PASSES):
+        simulate(folder, f"model_threshold{number + 1}", with_currents(text, charges / (STROBES - RELEASE)))
+        rows = model.table((folder / "threshold.txt").read_text(), 20)
+        marks = model.decisions(rows, STROBES)
+        trials += list(zip(charges, marks))
+        levels |= dict(zip(charges, model.fd_at_strobes(rows, STROBES)))
+        charge, width = model.charge_threshold(trials)
+        below = max(c for c, marked in trials if not marked)
+        above = min(c for c, marked in trials if marked)
+        charges = np.linspace(below, above, len(STROBES) + 2)[1:-1]
+    return 0.5 * (levels[below] + levels[above]), charge, width
+
+
+def run_model(folder, parameters_path, currents):
+    """The model's frame at these photocurrents; its read lines."""
+    if not MODEL_RUN.exists():
+        raise model.ModelError(f"{MODEL_RUN} is not built (make model)")
+    arguments = ["vvp", "-n", str(MODEL_RUN), f"+model_params={parameters_path}"]
+    arguments += [f"+iph{pixel}={current:.6e}" for pixel, current in sorted(currents.items())]
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, check=False)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise model.ModelError(f"the model run failed (see {folder / 'model.log'})")
+    return done.stdout
+
+
+def block_parameters(folder, environment, cells):
+    """The model's parameters from its block benches; writes model.params."""
+    def bench(name):
+        return with_kit(expand((ROOT / "benches" / f"{name}.sp").read_text(), environment, cells), environment)
+
+    text = bench("model_pixel")
+    log = simulate(folder, "model_pixel", text)
+    parameters = model.pixel_parameters(model.measures(log, PIXEL_MEASURES), deck_parameter(text, "i_lit"))
+    log = simulate(folder, "model_readout", bench("model_readout"))
+    parameters |= model.sample_hold(log)
+    points = model.follower_points(model.table((folder / "follower.txt").read_text(), 4),
+                                   parameters["vdd"])
+    log = simulate(folder, "history", bench("history"))
+    parameters["history_step"], parameters["history_tau"] = model.history_tables(
+        model.measures(log, HISTORY_MEASURES))
+    text = bench("model_relax")
+    simulate(folder, "model_relax", text)
+    parameters["relax"] = model.relax_table(
+        model.table((folder / "relax.txt").read_text(), 16), model.deck_currents(text),
+        parameters["c_shared"], parameters["c_slope"], RELEASE)
+    parameters["th_fd"], parameters["th_charge"], parameters["th_bracket"] = threshold(
+        folder, bench("model_threshold"), parameters["c_shared"])
+    (folder / "model.params").write_text(model.parameter_file(parameters, points))
+    return parameters
+
+
+def print_parameters(parameters):
+    print(f"c_shared_ff = {1e15 * parameters['c_shared']:.3f}")
+    print(f"c_slope_ff_per_v = {1e15 * parameters['c_slope']:.3f}")
+    print(f"c_fd_ff = {1e15 * parameters['c_fd']:.3f}")
+    print(f"th_fd_drop_mv = {1e3 * (parameters['vdd'] + parameters['ped_release'] - parameters['th_fd']):.2f}")
+    print(f"ped_release_mv = {1e3 * parameters['ped_release']:.2f}")
+    print(f"ped_fd_reset_mv = {1e3 * parameters['ped_fd_reset']:.2f}")
+    for level, step in parameters["shutter"]:
+        print(f"shutter_at_{1e3 * level:.0f}mv_mv = {1e3 * step:.2f}")
+    print(f"ped_fd_reset_spread_mv = {1e3 * parameters['ped_fd_reset_spread']:.2f}")
+    for level, shift in parameters["kick"]:
+        print(f"kick_at_{1e3 * level:.0f}mv_mv = {1e3 * shift:.2f}")
+    for (level, step), (_, tau) in zip(parameters["history_step"], parameters["history_tau"]):
+        print(f"history_at_{1e3 * level:.0f}mv_mv = {1e3 * step:.3f}")
+        print(f"history_at_{1e3 * level:.0f}mv_tau_us = {1e6 * tau:.1f}")
+    print(f"th_charge_fc = {1e15 * parameters['th_charge']:.4f}")
+    print(f"th_bracket_fc = {1e15 * parameters['th_bracket']:.4f}")
+    print(f"sh_gain = {parameters['sh_gain']:.5f}")
+    print(f"sh_ped_signal_mv = {1e3 * parameters['sh_ped_signal']:.2f}")
+    print(f"sh_ped_reset_mv = {1e3 * parameters['sh_ped_reset']:.2f}")
+    print(f"sh_residual_mv = {1e3 * parameters['sh_residual']:.3f}")
+    print(f"v_clip_v = {parameters['v_clip']:.3f}")
+
+
+def main(arguments):
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    environment = {
+        "$SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"],
+        "$SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "$ROOT": str(ROOT),
+    }
+    netlist = Path(environment["$SIGNOFF_NETLIST"]).read_text()
+    cells = set(name.lower() for name in SUBCKT.findall(netlist))
+
+    parameters = block_parameters(folder, environment, cells)
+    parameters_path = folder / "model.params"
+    if arguments == ["--parameters"]:
+        print_parameters(parameters)
+        return
+    if arguments:
+        raise model.ModelError(f"unknown arguments {arguments}")
+
+    # The model at the column bench's photocurrents
+    column_text = (ROOT / "benches/column.sp").read_text()
+    currents = photocurrents(column_text)
+    reads = model.readout(run_model(folder, parameters_path, currents), len(currents))
+    model_values = model.rebuilt(reads, currents)
+
+    # The transistor column, simulated here
+    simulate(folder, "column", with_kit(expand(column_text, environment, cells), environment))
+    report = analyse(read_raw(folder / "column.raw"), currents, START_AFTER)
+    if report["rebuild_err_pct"] is None:
+        raise model.ModelError("the transistor column did not read every pixel")
+    transistor_values = {pixel: entry["value"] for pixel, entry in report["pixels"].items()
+                         if "value" in entry}
+
+    worst, pixel, errors = model.worst_error_pct(model_values, transistor_values)
+    print(f"model_err_pct = {worst:.3f}")
+    print(f"model_worst_pixel = {pixel}")
+    print(f"column_function_faults = {report['function_faults']}")
+    for lit in sorted(errors):
+        print(f"pixel{lit}_model_mv = {1e3 * model_values[lit]:.2f}")
+        print(f"pixel{lit}_transistor_mv = {1e3 * transistor_values[lit]:.2f}")
+        print(f"pixel{lit}_model_exp = {reads[lit][1]}")
+        print(f"pixel{lit}_transistor_exp = {report['pixels'][lit]['exp']}")
+        print(f"pixel{lit}_model_err_pct = {errors[lit]:.3f}")
+    print_parameters(parameters)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (model.ModelError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
