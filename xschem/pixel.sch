@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2
+v {xschem version=3.4.7 file_version=1.2
 * ============================================================================
 * pixel.sch           global-shutter pixel with one-bit reset store
 * ============================================================================
@@ -8,18 +8,121 @@ K {}
 V {}
 S {}
 E {}
-
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=PD}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=BUS}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=DEC}
-C {ipin.sym} -400 -310 0 0 {name=p4 lab=SEL}
-C {ipin.sym} -400 -280 0 0 {name=p5 lab=WR}
-C {ipin.sym} -400 -250 0 0 {name=p6 lab=FR_N}
-C {ipin.sym} -400 -220 0 0 {name=p7 lab=RST_N}
-C {ipin.sym} -400 -190 0 0 {name=p8 lab=SH_N}
-C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDDA}
-C {iopin.sym} -400 -130 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M1
+T {conditional reset} 80 -960 0 0 0.3 0.3 {}
+T {0.42/0.15 thin oxide on purpose:
+its leakage holds N12 at VDDA} 540 -900 0 0 0.2 0.2 {}
+T {0.42/1 thick oxide: 27 fA off at
+ff_hot; longer adds release pedestal} 540 -760 0 0 0.2 0.2 {}
+T {0.42/1 thick oxide: holds FD within
+0.1 mV over 32 us at ff_hot;
+L=0.5 drifted 3.9 mV} 1040 -580 0 0 0.2 0.2 {}
+T {0.42/2 thick oxide: FD reset,
+few fA off; L=0.5 leaked 0.8 pA
+at ff_hot} 1740 -780 0 0 0.2 0.2 {}
+T {2.2 x 2.2 um MIM over the pixel:
+holds FD against switch and
+follower charge} 1730 -440 0 0 0.2 0.2 {}
+T {1.4/0.7 lvt follower: W*L 1 um2 for
+matching; W/L 2 keeps the bus top
+below SEL - Vgs6} 2100 -720 0 0 0.2 0.2 {}
+T {16/0.15 lvt select, 4 fingers, W/L 107:
+W/L 53 compressed the top 50 mV
+at ss_cold} 2100 -540 0 0 0.2 0.2 {}
+T {reset store: DEC written at WR, QB gates M2} 40 -480 0 0 0.3 0.3 {}
+T {0.42/0.15 lvt write: passes a 1
+above the trip at sf_cold} 340 -320 0 0 0.2 0.2 {}
+T {0.42/8 thick oxide, weak: QB rises
+slowly at release, smaller pedestal} 840 -340 0 0 0.2 0.2 {}
+T {0.84/0.15 strong pull-down: low trip,
+so M11 writes a 1} 840 -180 0 0 0.2 0.2 {}
+T {0.42/4 weak feedback: M11 writes
+a 0 over it} 1320 -340 0 0 0.2 0.2 {}
+T {0.42/2 weak feedback} 1320 -170 0 0 0.2 0.2 {}
+N 420 -1000 420 -910 {lab=VDDA}
+N 420 -880 450 -880 {lab=VDDA}
+N 0 -880 380 -880 {lab=RST_N}
+N 420 -850 420 -780 {lab=N12}
+N 420 -780 420 -770 {lab=N12}
+N 420 -740 450 -740 {lab=VDDA}
+N 350 -740 380 -740 {lab=QB}
+N 420 -710 420 -620 {lab=PD}
+N 0 -620 420 -620 {lab=PD}
+N 420 -620 920 -620 {lab=PD}
+N 920 -620 920 -590 {lab=PD}
+N 920 -560 950 -560 {lab=VDDA}
+N 0 -560 880 -560 {lab=SH_N}
+N 1620 -1000 1620 -790 {lab=VDDA}
+N 1620 -760 1650 -760 {lab=VDDA}
+N 1550 -760 1580 -760 {lab=FR_N}
+N 920 -530 920 -500 {lab=FD}
+N 920 -500 1520 -500 {lab=FD}
+N 1520 -500 1620 -500 {lab=FD}
+N 1620 -730 1620 -700 {lab=FD}
+N 1620 -700 1620 -500 {lab=FD}
+N 1620 -500 1620 -450 {lab=FD}
+N 1620 -390 1620 0 {lab=VSS}
+N 1980 -1000 1980 -730 {lab=VDDA}
+N 1980 -700 2010 -700 {lab=VSS}
+N 1620 -700 1940 -700 {lab=FD}
+N 1980 -670 1980 -560 {lab=FOLLOWER}
+N 1980 -560 1980 -550 {lab=FOLLOWER}
+N 1980 -520 2010 -520 {lab=VSS}
+N 1910 -520 1940 -520 {lab=SEL}
+N 1980 -490 1980 -440 {lab=BUS}
+N 1980 -440 2460 -440 {lab=BUS}
+N 220 -300 250 -300 {lab=VSS}
+N 0 -360 220 -360 {lab=DEC}
+N 220 -360 220 -330 {lab=DEC}
+N 0 -300 180 -300 {lab=WR}
+N 220 -270 220 -240 {lab=Q}
+N 720 -130 720 0 {lab=VSS}
+N 720 -320 750 -320 {lab=VDDA}
+N 720 -160 750 -160 {lab=VSS}
+N 720 -290 720 -240 {lab=QB}
+N 720 -240 720 -190 {lab=QB}
+N 640 -320 680 -320 {lab=Q}
+N 640 -320 640 -240 {lab=Q}
+N 640 -240 640 -160 {lab=Q}
+N 640 -160 680 -160 {lab=Q}
+N 220 -240 600 -240 {lab=Q}
+N 600 -240 640 -240 {lab=Q}
+N 660 -380 720 -380 {lab=VDDA}
+N 720 -380 1180 -380 {lab=VDDA}
+N 720 -380 720 -350 {lab=VDDA}
+N 1180 -380 1180 -350 {lab=VDDA}
+N 1180 -130 1180 0 {lab=VSS}
+N 1180 -320 1210 -320 {lab=VDDA}
+N 1180 -160 1210 -160 {lab=VSS}
+N 1180 -290 1180 -240 {lab=Q}
+N 1180 -240 1180 -190 {lab=Q}
+N 1100 -320 1140 -320 {lab=QB}
+N 1100 -320 1100 -240 {lab=QB}
+N 1100 -240 1100 -160 {lab=QB}
+N 1100 -160 1140 -160 {lab=QB}
+N 720 -240 820 -240 {lab=QB}
+N 820 -240 1100 -240 {lab=QB}
+N 1180 -240 1290 -240 {lab=Q}
+N 1290 -420 1290 -240 {lab=Q}
+N 960 -420 1290 -420 {lab=Q}
+N 600 -420 960 -420 {lab=Q}
+N 600 -420 600 -240 {lab=Q}
+N 0 -1000 420 -1000 {lab=VDDA}
+N 420 -1000 1620 -1000 {lab=VDDA}
+N 1620 -1000 1980 -1000 {lab=VDDA}
+N 0 0 720 0 {lab=VSS}
+N 720 0 1180 0 {lab=VSS}
+N 1180 0 1620 0 {lab=VSS}
+C {iopin.sym} 0 -620 0 1 {name=p1 lab=PD}
+C {iopin.sym} 2460 -440 0 0 {name=p2 lab=BUS}
+C {ipin.sym} 0 -360 0 0 {name=p3 lab=DEC}
+C {ipin.sym} 0 -740 0 0 {name=p4 lab=SEL}
+C {ipin.sym} 0 -300 0 0 {name=p5 lab=WR}
+C {ipin.sym} 0 -800 0 0 {name=p6 lab=FR_N}
+C {ipin.sym} 0 -880 0 0 {name=p7 lab=RST_N}
+C {ipin.sym} 0 -560 0 0 {name=p8 lab=SH_N}
+C {iopin.sym} 0 -1000 0 1 {name=p9 lab=VDDA}
+C {iopin.sym} 0 0 0 1 {name=p10 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -880 0 0 {name=M1
 L=0.15
 W=0.42
 nf=1
@@ -27,12 +130,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -430 0 0 {name=l_M1_S lab=VDDA}
-C {lab_pin.sym} -20 -400 0 1 {name=l_M1_G lab=RST_N}
-C {lab_pin.sym} 20 -370 0 0 {name=l_M1_D lab=N12}
-C {lab_pin.sym} 20 -400 0 0 {name=l_M1_B lab=VDDA}
-T {0.42/0.15 thin oxide on purpose: its leakage holds N12 at VDDA} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -250 0 0 {name=M2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -740 0 0 {name=M2
 L=1
 W=0.42
 nf=1
@@ -40,12 +138,7 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -280 0 0 {name=l_M2_S lab=N12}
-C {lab_pin.sym} -20 -250 0 1 {name=l_M2_G lab=QB}
-C {lab_pin.sym} 20 -220 0 0 {name=l_M2_D lab=PD}
-C {lab_pin.sym} 20 -250 0 0 {name=l_M2_B lab=VDDA}
-T {0.42/1 thick oxide: 27 fA off at ff_hot; longer adds release pedestal} 60 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=M3
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -560 0 0 {name=M3
 L=1
 W=0.42
 nf=1
@@ -53,12 +146,7 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -130 0 0 {name=l_M3_S lab=PD}
-C {lab_pin.sym} -20 -100 0 1 {name=l_M3_G lab=SH_N}
-C {lab_pin.sym} 20 -70 0 0 {name=l_M3_D lab=FD}
-C {lab_pin.sym} 20 -100 0 0 {name=l_M3_B lab=VDDA}
-T {0.42/1 thick oxide: holds FD within 0.1 mV over 32 us at ff_hot; L=0.5 drifted 3.9 mV} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 50 0 0 {name=M4
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -760 0 0 {name=M4
 L=2
 W=0.42
 nf=1
@@ -66,12 +154,7 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 20 0 0 {name=l_M4_S lab=VDDA}
-C {lab_pin.sym} -20 50 0 1 {name=l_M4_G lab=FR_N}
-C {lab_pin.sym} 20 80 0 0 {name=l_M4_D lab=FD}
-C {lab_pin.sym} 20 50 0 0 {name=l_M4_B lab=VDDA}
-T {0.42/2 thick oxide: FD reset, few fA off; L=0.5 leaked 0.8 pA at ff_hot} 60 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -400 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -700 0 0 {name=M5
 L=0.7
 W=1.4
 nf=1
@@ -79,12 +162,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -430 0 0 {name=l_M5_D lab=VDDA}
-C {lab_pin.sym} 480 -400 0 1 {name=l_M5_G lab=FD}
-C {lab_pin.sym} 520 -370 0 0 {name=l_M5_S lab=FOLLOWER}
-C {lab_pin.sym} 520 -400 0 0 {name=l_M5_B lab=VSS}
-T {1.4/0.7 lvt follower: W*L 1 um2 for matching; W/L 2 keeps the bus top below SEL - Vgs6} 560 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -250 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -520 0 0 {name=M6
 L=0.15
 W=16
 nf=4
@@ -92,12 +170,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -280 0 0 {name=l_M6_D lab=FOLLOWER}
-C {lab_pin.sym} 480 -250 0 1 {name=l_M6_G lab=SEL}
-C {lab_pin.sym} 520 -220 0 0 {name=l_M6_S lab=BUS}
-C {lab_pin.sym} 520 -250 0 0 {name=l_M6_B lab=VSS}
-T {16/0.15 lvt select, 4 fingers, W/L 107: W/L 53 compressed the top 50 mV at ss_cold} 560 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=M7
 L=0.15
 W=0.84
 nf=1
@@ -105,12 +178,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -430 0 0 {name=l_M7_D lab=QB}
-C {lab_pin.sym} 980 -400 0 1 {name=l_M7_G lab=Q}
-C {lab_pin.sym} 1020 -370 0 0 {name=l_M7_S lab=VSS}
-C {lab_pin.sym} 1020 -400 0 0 {name=l_M7_B lab=VSS}
-T {0.84/0.15 strong pull-down: low trip, so M11 writes a 1} 1060 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -250 0 0 {name=M8
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -320 0 0 {name=M8
 L=8
 W=0.42
 nf=1
@@ -118,12 +186,7 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -280 0 0 {name=l_M8_S lab=VDDA}
-C {lab_pin.sym} 980 -250 0 1 {name=l_M8_G lab=Q}
-C {lab_pin.sym} 1020 -220 0 0 {name=l_M8_D lab=QB}
-C {lab_pin.sym} 1020 -250 0 0 {name=l_M8_B lab=VDDA}
-T {0.42/8 thick oxide, weak: QB rises slowly at release, smaller pedestal} 1060 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -160 0 0 {name=M9
 L=2
 W=0.42
 nf=1
@@ -131,12 +194,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -130 0 0 {name=l_M9_D lab=Q}
-C {lab_pin.sym} 980 -100 0 1 {name=l_M9_G lab=QB}
-C {lab_pin.sym} 1020 -70 0 0 {name=l_M9_S lab=VSS}
-C {lab_pin.sym} 1020 -100 0 0 {name=l_M9_B lab=VSS}
-T {0.42/2 weak feedback} 1060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 50 0 0 {name=M10
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -320 0 0 {name=M10
 L=4
 W=0.42
 nf=1
@@ -144,12 +202,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 20 0 0 {name=l_M10_S lab=VDDA}
-C {lab_pin.sym} 980 50 0 1 {name=l_M10_G lab=QB}
-C {lab_pin.sym} 1020 80 0 0 {name=l_M10_D lab=Q}
-C {lab_pin.sym} 1020 50 0 0 {name=l_M10_B lab=VDDA}
-T {0.42/4 weak feedback: M11 writes a 0 over it} 1060 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=M11
 L=0.15
 W=0.42
 nf=1
@@ -157,12 +210,24 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 170 0 0 {name=l_M11_D lab=DEC}
-C {lab_pin.sym} 980 200 0 1 {name=l_M11_G lab=WR}
-C {lab_pin.sym} 1020 230 0 0 {name=l_M11_S lab=Q}
-C {lab_pin.sym} 1020 200 0 0 {name=l_M11_B lab=VSS}
-T {0.42/0.15 lvt write: passes a 1 above the trip at sf_cold} 1060 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 0 0 {name=CFD model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -130 0 0 {name=l_CFD_T lab=FD}
-C {lab_pin.sym} 500 -70 0 0 {name=l_CFD_B lab=VSS}
-T {2.2 x 2.2 um MIM over the pixel: holds FD against switch and follower charge} 540 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -420 0 0 {name=CFD model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 450 -880 0 1 {name=l1 lab=VDDA}
+C {lab_wire.sym} 420 -780 1 0 {name=l2 lab=N12}
+C {lab_pin.sym} 450 -740 0 1 {name=l3 lab=VDDA}
+C {lab_pin.sym} 350 -740 0 0 {name=l4 lab=QB}
+C {lab_pin.sym} 950 -560 0 1 {name=l5 lab=VDDA}
+C {lab_pin.sym} 1650 -760 0 1 {name=l6 lab=VDDA}
+C {lab_pin.sym} 1550 -760 0 0 {name=l7 lab=FR_N}
+C {lab_wire.sym} 1520 -500 0 0 {name=l8 lab=FD}
+C {lab_pin.sym} 2010 -700 0 1 {name=l9 lab=VSS}
+C {lab_wire.sym} 1980 -560 1 0 {name=l10 lab=FOLLOWER}
+C {lab_pin.sym} 2010 -520 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 1910 -520 0 0 {name=l12 lab=SEL}
+C {lab_pin.sym} 250 -300 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 750 -320 0 1 {name=l14 lab=VDDA}
+C {lab_pin.sym} 750 -160 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 660 -380 0 0 {name=l16 lab=VDDA}
+C {lab_pin.sym} 1210 -320 0 1 {name=l17 lab=VDDA}
+C {lab_pin.sym} 1210 -160 0 1 {name=l18 lab=VSS}
+C {lab_wire.sym} 820 -240 0 0 {name=l19 lab=QB}
+C {lab_wire.sym} 960 -420 0 0 {name=l20 lab=Q}
