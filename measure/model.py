@@ -107,6 +107,15 @@ def follower_points(rows, vdd):
     return list(zip(fd[keep], bus[keep]))
 
 
+def follower_gain(points, vdd, low=0.3, high=0.1):
+    """BUS over FD between vdd - low and vdd - high, from the follower table."""
+    fd = np.array([point[0] for point in points])
+    bus = np.array([point[1] for point in points])
+    if fd[0] > vdd - low or fd[-1] < vdd - high:
+        raise ModelError("the follower table does not span the gain's range")
+    return float((np.interp(vdd - high, fd, bus) - np.interp(vdd - low, fd, bus)) / (low - high))
+
+
 def sample_hold(log_text):
     """Gain and the two pedestals of the sample-and-hold from its sh_point lines."""
     points = np.array(SH_POINT.findall(log_text), dtype=float)
@@ -125,20 +134,6 @@ def sample_hold(log_text):
 # current's row holds its last value once it has dropped RELAX_SPAN
 RELAX_TIMES = [0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6, 160e-6, 320e-6, 640e-6]
 RELAX_SPAN = 0.45
-PHOTODIODE = re.compile(r"^xpd(\d+)\s+\S+\s+0\s+photodiode\s+iph=([0-9.eE+-]+)([pnf]?)\s*$",
-                        re.MULTILINE | re.IGNORECASE)
-
-
-def deck_currents(text):
-    """{pixel: photocurrent} from a deck's photodiode lines."""
-    found = {}
-    for pixel, number, prefix in PHOTODIODE.findall(text):
-        found[int(pixel)] = float(number) * {"": 1.0, "p": 1e-12, "n": 1e-9, "f": 1e-15}[prefix.lower()]
-    if sorted(found) != list(range(len(found))) or not found:
-        raise ModelError("the deck's photodiodes are not numbered from 0")
-    return [found[pixel] for pixel in range(len(found))]
-
-
 def relax_table(rows, currents, shared, slope, release):
     """FD less its integration, against time after the release, for each current.
 
@@ -188,18 +183,38 @@ def fd_at_strobes(rows, strobes, select_ahead=0.5e-6, before=10e-9):
     return levels
 
 
-def charge_threshold(trials):
-    """Charge midway between the largest unmarked and the smallest marked trial.
+# A comparator may mark either way within this much of its threshold
+UNDECIDED = 1e-3
 
-    trials holds (charge, marked) pairs; the marks must split them cleanly.
+
+def fd_threshold(trials):
+    """FD at which the comparator marks, from (charge, marked, fd) trials.
+
+    The step that misclassifies the fewest trials, midway between the two
+    levels on either side of it; trials may disagree within UNDECIDED of it.
+    Returns the level, the (charge below, charge above) bracket and the width
+    of the disagreement.
     """
-    unmarked = [charge for charge, marked in trials if not marked]
-    marked = [charge for charge, marked in trials if marked]
-    if not unmarked or not marked:
+    ordered = sorted(trials, key=lambda trial: -trial[2])
+    if not any(marked for _, marked, _ in ordered) or all(marked for _, marked, _ in ordered):
         raise ModelError("the trials do not bracket the threshold")
-    if max(unmarked) >= min(marked):
-        raise ModelError("a trial was marked below another that was not")
-    return 0.5 * (max(unmarked) + min(marked)), min(marked) - max(unmarked)
+    best = None
+    for cut in range(1, len(ordered)):
+        wrong = (sum(1 for _, marked, _ in ordered[:cut] if marked) +
+                 sum(1 for _, marked, _ in ordered[cut:] if not marked))
+        if best is None or wrong < best[0]:
+            best = (wrong, [cut])
+        elif wrong == best[0]:
+            best[1].append(cut)
+    cut = best[1][len(best[1]) // 2]
+    above, below = ordered[cut - 1], ordered[cut]
+    level = 0.5 * (above[2] + below[2])
+    marked_levels = [fd for _, marked, fd in ordered if marked]
+    unmarked_levels = [fd for _, marked, fd in ordered if not marked]
+    width = max(0.0, max(marked_levels) - min(unmarked_levels))
+    if width > UNDECIDED:
+        raise ModelError(f"the comparator marked {1e3 * width:.2f} mV above a level it left unmarked")
+    return level, (above[0], below[0]), width
 
 
 # A read history that grows between its two samples has no fade to fit

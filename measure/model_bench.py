@@ -84,6 +84,11 @@ def simulate(folder, name, text):
     return output
 
 
+def ordered(currents):
+    """Photocurrents by pixel number as a list."""
+    return [currents[pixel] for pixel in sorted(currents)]
+
+
 def deck_parameter(text, name):
     """A .param of a deck given once as a number with a unit prefix."""
     found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([0-9.eE+-]+)([pnuf]?)\s*$", text)
@@ -104,21 +109,18 @@ def with_currents(text, currents):
 
 
 def threshold(folder, text, shared):
-    """FD at the strobe at which a released pixel's slot first marks it, found
-    in passes over the charge; returns it, and the charge and its bracket."""
-    trials, levels = [], {}
+    """FD at the strobe at which a released pixel's slot marks it, found in
+    passes over the charge; returns it, the charge midway across the last
+    bracket, and the width over which trials disagreed."""
+    trials = []
     charges = np.linspace(FIRST_DROPS[0] * shared, FIRST_DROPS[1] * shared, len(STROBES))
     for number in range(THRESHOLD_PASSES):
         simulate(folder, f"model_threshold{number + 1}", with_currents(text, charges / (STROBES - RELEASE)))
         rows = model.table((folder / "threshold.txt").read_text(), 20)
-        marks = model.decisions(rows, STROBES)
-        trials += list(zip(charges, marks))
-        levels |= dict(zip(charges, model.fd_at_strobes(rows, STROBES)))
-        charge, width = model.charge_threshold(trials)
-        below = max(c for c, marked in trials if not marked)
-        above = min(c for c, marked in trials if marked)
-        charges = np.linspace(below, above, len(STROBES) + 2)[1:-1]
-    return 0.5 * (levels[below] + levels[above]), charge, width
+        trials += list(zip(charges, model.decisions(rows, STROBES), model.fd_at_strobes(rows, STROBES)))
+        level, (below, above), width = model.fd_threshold(trials)
+        charges = np.linspace(min(below, above), max(below, above), len(STROBES) + 2)[1:-1]
+    return level, 0.5 * (below + above), width
 
 
 def run_model(folder, parameters_path, currents):
@@ -152,15 +154,17 @@ def block_parameters(folder, environment, cells):
     text = bench("model_relax")
     simulate(folder, "model_relax", text)
     parameters["relax"] = model.relax_table(
-        model.table((folder / "relax.txt").read_text(), 16), model.deck_currents(text),
+        model.table((folder / "relax.txt").read_text(), 16), ordered(photocurrents(text)),
         parameters["c_shared"], parameters["c_slope"], RELEASE)
     parameters["th_fd"], parameters["th_charge"], parameters["th_bracket"] = threshold(
         folder, bench("model_threshold"), parameters["c_shared"])
     (folder / "model.params").write_text(model.parameter_file(parameters, points))
+    parameters["follower_gain"] = model.follower_gain(points, parameters["vdd"])
     return parameters
 
 
 def print_parameters(parameters):
+    print(f"follower_gain = {parameters['follower_gain']:.4f}")
     print(f"c_shared_ff = {1e15 * parameters['c_shared']:.3f}")
     print(f"c_slope_ff_per_v = {1e15 * parameters['c_slope']:.3f}")
     print(f"c_fd_ff = {1e15 * parameters['c_fd']:.3f}")
@@ -176,7 +180,7 @@ def print_parameters(parameters):
         print(f"history_at_{1e3 * level:.0f}mv_mv = {1e3 * step:.3f}")
         print(f"history_at_{1e3 * level:.0f}mv_tau_us = {1e6 * tau:.1f}")
     print(f"th_charge_fc = {1e15 * parameters['th_charge']:.4f}")
-    print(f"th_bracket_fc = {1e15 * parameters['th_bracket']:.4f}")
+    print(f"th_undecided_mv = {1e3 * parameters['th_bracket']:.3f}")
     print(f"sh_gain = {parameters['sh_gain']:.5f}")
     print(f"sh_ped_signal_mv = {1e3 * parameters['sh_ped_signal']:.2f}")
     print(f"sh_ped_reset_mv = {1e3 * parameters['sh_ped_reset']:.2f}")

@@ -30,7 +30,7 @@ def currents():
 
 def corner_parameters(corner, reuse):
     """The model's parameter file at a corner, from its block benches."""
-    out = RUNS / corner
+    out = RUNS / f"signoff-{corner}"
     path = out / "spec/model_parameters" / corner / "model.params"
     if not (reuse and path.exists()):
         subprocess.run(["signoff", "sim", "signoff/column.toml", "model_parameters", "--corner", corner,
@@ -111,7 +111,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     records = {}
     for corner in CORNERS:
-        folder = RUNS / corner / "model"
+        folder = RUNS / f"model-{corner}"
         folder.mkdir(parents=True, exist_ok=True)
         records[corner] = sweep(corner_parameters(corner, arguments.reuse), folder)
     sources = "signoff sim signoff/column.toml model_parameters at " + ", ".join(CORNERS)

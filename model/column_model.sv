@@ -101,7 +101,7 @@ module column_model #(
 
   // --------------------------------------------------------------------------
   // Parameter file: "name value" a line, "follower FD BUS", "kick FD STEP"
-  // and "shutter FD STEP" for each point of a table
+  // and "shutter FD STEP" for each point of a table; "# " starts a comment
   // --------------------------------------------------------------------------
   function automatic void load(input string path);
     int               file, which;
@@ -121,7 +121,7 @@ module column_model #(
     forever begin
       name = '0;
       if ($fscanf(file, "%s", name) != 1) break;
-      if (name[8*32-1:8*31] == "#" || name[7:0] == "#" || name[15:8] == 8'h00 && name[7:0] == "#") begin
+      if (name == "#") begin
         void'($fgets(rest, file));
         continue;
       end

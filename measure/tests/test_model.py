@@ -92,6 +92,9 @@ def test_follower_points_keep_the_range_and_rise():
     points = model.follower_points(rows[::-1], VDD)
     assert points[0][0] >= VDD - model.FOLLOWER_SPAN - 0.05 - 1e-12
     assert points[-1] == pytest.approx((1.8, 0.88 * 1.8 - 0.5))
+    assert model.follower_gain(points, VDD) == pytest.approx(0.88)
+    with pytest.raises(ModelError):
+        model.follower_gain(points[-3:], VDD)
     rows[:, 3] = -rows[:, 3]
     with pytest.raises(ModelError):
         model.follower_points(rows, VDD)
@@ -122,14 +125,21 @@ def test_decisions_follow_the_output():
         model.decisions(threshold_rows(25e-6), strobes + [49.9e-6])
 
 
-def test_charge_threshold_bracket_in_either_order():
-    trials = [(1.0, False), (3.0, True), (2.0, False), (4.0, True)]
-    assert model.charge_threshold(trials) == (2.5, 1.0)
-    assert model.charge_threshold(trials[::-1]) == (2.5, 1.0)
+def test_fd_threshold_in_either_order():
+    trials = [(1.0, False, 1.75), (3.0, True, 1.69), (2.0, False, 1.72), (4.0, True, 1.66)]
+    level, bracket, width = model.fd_threshold(trials)
+    assert level == pytest.approx(1.705) and sorted(bracket) == [2.0, 3.0] and width == 0
+    assert model.fd_threshold(trials[::-1])[0] == pytest.approx(1.705)
+
+
+def test_fd_threshold_takes_a_small_disagreement_and_refuses_a_large_one():
+    trials = [(1.0, False, 1.7004), (2.0, True, 1.7002), (3.0, False, 1.7000), (4.0, True, 1.6998)]
+    level, _, width = model.fd_threshold(trials)
+    assert 1.6998 < level < 1.7004 and width == pytest.approx(0.0002)
     with pytest.raises(ModelError):
-        model.charge_threshold([(1.0, False), (2.0, True), (3.0, False)])
+        model.fd_threshold([(1.0, True, 1.75), (2.0, False, 1.70)])
     with pytest.raises(ModelError):
-        model.charge_threshold([(1.0, False), (2.0, False)])
+        model.fd_threshold([(1.0, False, 1.75), (2.0, False, 1.70)])
 
 
 def test_fd_at_strobes_carries_the_slope_on():
@@ -175,13 +185,6 @@ def test_history_step_and_fade():
     values["quiet1_late"] = 1.80
     with pytest.raises(ModelError):
         model.history_tables(values)
-
-
-def test_deck_currents():
-    text = "xpd0 PD0 0 photodiode iph=0\nxpd1 PD1 0 photodiode iph=2.5p\nXPD2 PD2 0 photodiode iph=1n\n"
-    assert model.deck_currents(text) == [0.0, 2.5e-12, 1e-9]
-    with pytest.raises(ModelError):
-        model.deck_currents("xpd1 PD1 0 photodiode iph=2.5p\n")
 
 
 def test_readout_rebuild_and_worst_in_either_order():
