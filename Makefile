@@ -21,7 +21,7 @@ all: netlists drivers rtl layout
 # ----------------------------------------------------------------------------
 # Set-up: Python packages, and the tools the flow calls
 # ----------------------------------------------------------------------------
-TOOLS := ngspice xschem iverilog magic signoff
+TOOLS := ngspice xschem iverilog magic signoff openroad yosys sta klayout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -58,11 +58,19 @@ build/spice/drivers.spice: $(STDCELLS) Makefile
 # ----------------------------------------------------------------------------
 # Sequencing logic for d_cosim
 # ----------------------------------------------------------------------------
-rtl: build/rtl/column_cosim.vvp build/rtl/column_window4.vvp
+rtl: build/rtl/column_cosim.vvp build/rtl/column_window4.vvp build/model/model_run.vvp
 
 build/rtl/column_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s column_cosim $(RTL)
+
+# The real-number model runs the same logic
+MODEL_SV := model/column_model.sv model/model_run.sv
+LOGIC_SV := rtl/column_ctrl.sv rtl/timebase.sv rtl/exp_regs.sv rtl/dual_edge_register.sv
+
+build/model/model_run.vvp: $(MODEL_SV) $(LOGIC_SV)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s model_run $(MODEL_SV) $(LOGIC_SV)
 
 # Window-4 bench only: the frame's release stands for checkpoint 3's
 # (2240 cycles, 560 us, skipped) and every pixel starts with exponent 3
@@ -111,15 +119,36 @@ signoff: all
 
 check: setup all test signoff
 
-COLUMN_RUN := build/signoff/column.sim.column/spec/column/tt
+COLUMN_RUN  := build/signoff/column.sim.column/spec/column/tt
+COLUMN_STOP := 684
 
 # signoff sim exits non-zero while a row is missed; the table and each row's
-# state are printed all the same, and a run that wrote no figures still fails
+# state are printed all the same, and a run that wrote no figures still fails.
+# The logic prints the simulated time to the run's log every 20 us.
 column: setup all
 	@mkdir -p build
-	signoff sim signoff/column.toml column --corner tt | tee build/column_tt.log
+	@rm -f $(COLUMN_RUN)/run.log
+	@echo "column transient at typical: about six minutes on one core"
+	@signoff sim signoff/column.toml column --corner tt > build/column_tt.log 2>&1 & \
+	  run=$$!; last=""; \
+	  while kill -0 $$run 2>/dev/null; do \
+	    sleep 15; \
+	    now=$$(grep -ao 'column: [0-9]* us' $(COLUMN_RUN)/run.log 2>/dev/null | tail -1 | tr -dc '0-9'); \
+	    if [ -n "$$now" ] && [ "$$now" != "$$last" ]; then \
+	      echo "  simulated $$now of $(COLUMN_STOP) us"; last=$$now; \
+	    fi; \
+	  done; wait $$run || true
+	@cat build/column_tt.log
 	$(PYTHON) measure/column_table.py $(COLUMN_RUN)/post.log
 	@grep '^row ' build/column_tt.log
+
+# ----------------------------------------------------------------------------
+# The model's transfer curve, 63 photocurrents at three corners, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: transfer
+
+transfer: setup all
+	$(PYTHON) measure/transfer_curve.py
 
 # ----------------------------------------------------------------------------
 # Simulator tolerances against tenfold tighter ones, outside CI
@@ -135,7 +164,8 @@ TOLERANCE_CASES := \
   latch_decide:tt:reltol latch_decide:tt:gmin latch_decide:ss_cold:reltol latch_decide:ss_cold:gmin \
   pixel_leak:tt:reltol pixel_leak:tt:abstol pixel_leak:tt:vntol pixel_leak:tt:gmin \
   pixel_leak:ff_hot:reltol pixel_leak:ff_hot:abstol pixel_leak:ff_hot:vntol pixel_leak:ff_hot:gmin \
-  window4:tt:reltol window4:tt:gmin window4:ss_cold:reltol window4:ss_cold:gmin
+  window4:tt:reltol window4:tt:gmin window4:ss_cold:reltol window4:ss_cold:gmin \
+  model:tt:reltol model:tt:gmin
 
 .PHONY: tolerances
 
@@ -165,3 +195,19 @@ crossings: setup all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# The logic's self-checking bench around the model, and its reset test
+# ----------------------------------------------------------------------------
+.PHONY: logic
+
+logic:
+	sh tests/logic/run.sh
+
+# ----------------------------------------------------------------------------
+# The logic through the stock OpenROAD flow, and its final figures
+# ----------------------------------------------------------------------------
+.PHONY: flow
+
+flow:
+	sh flow/run.sh

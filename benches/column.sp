@@ -73,7 +73,7 @@ Cvalid    VALID  0  5f
 .save v(xcol.wr4) v(xcol.wr5) v(xcol.wr6) v(xcol.wr7)
 .save v(xcol.dec) v(xcol.rst_n_pix) v(xcol.sh_n) v(xcol.bus) v(vthr) v(xcol.cmp)
 .save v(vs) v(vr) v(exp0) v(exp1) v(exp2) v(pix0) v(pix1) v(pix2) v(valid)
-.save v(vdda) i(vdda) i(vbias)
+.save v(vdda) i(vdda) i(vbias) v(xcol.en_sink) v(xcol.en_amp)
 
 * Each clock edge costs about 20 time points. reltol 1e-3 is recorded against
 * 1e-4 in the table of simulator tolerances. Device bypass stays off: it skips

@@ -282,3 +282,62 @@ and their cover follow.
      - reltol 1e-3 is kept only where its figures agree with 1e-4 within a
        tenth of the margin.
      - Simulator tolerances, rebuild at tt and fs_hot.
+
+
+4. Review of the bench clock and the model
+==========================================
+
+The bench clock became a smooth source and the logic's outputs gained a
+55 ns bridge delay, to bring the column transient under its CPU budget, and
+the real-number model was added with its block benches. Both were checked
+against the timing table by hand calculation here; the findings and their
+cover follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 4.1
+     - Every logic output now leaves 55 ns after the clock edge that makes
+       it, so CMP_CLK rises 55 ns late while the logic still takes CMP at
+       the falling edge 125 ns after the rising one.
+     - risk
+     - None needed: 70 ns remain for a decision that takes at most 1.04 ns
+       (ss_cold) and the CMP buffer. Every line moves alike, so each
+       integration stays T/2^EXP long.
+     - column and window4 benches at every corner: 0 faults.
+   * - 4.2
+     - A clock without breakpoints lets ngspice take long steps across an
+       edge; a logic output produced inside a step already taken sends
+       Icarus back in time, which voids the run.
+     - major
+     - The bridge delay (55 ns) exceeds the benches' largest step (50 ns),
+       so an output is always due after the step that made it. Any time
+       reversal still fails the run.
+     - column, window4 and model benches at every corner and the window-4
+       mismatch samples: no reversal.
+   * - 4.3
+     - A threshold measured with FD held by a source misses the step that
+       selecting a floating FD takes (33 to 42 mV), so the model would mark
+       pixels late.
+     - major
+     - The model's threshold is measured on released, floating pixels
+       read in slots as a window reads them, in three passes over the
+       charge, and referred to FD at the strobe.
+     - model bench at every corner: exponents of the model and the
+       transistor column compared pixel by pixel.
+   * - 4.4
+     - The model's parameters come from block benches that share nothing
+       with the column bench; a parameter that the blocks get wrong shows
+       only as model error.
+     - risk
+     - The model bench simulates the transistor column itself and prints
+       each pixel's model and transistor values and exponents beside the
+       parameters.
+     - model row at every corner.
+

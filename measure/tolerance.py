@@ -24,6 +24,7 @@ FIGURES = {
     "latch_decide": [("decide_ns", "max", 20.0), ("preamp_cm_v", "min", 0.8)],
     "pixel_leak": [("fd_drift_mv", "abs", 1.0), ("leak_total_pa", "abs", 0.05)],
     "window4": [("window4_faults", "max", 0.0), ("w4_mantissa_mv", "max", 420.0)],
+    "model": [("model_err_pct", "max", 2.0)],
 }
 
 
@@ -122,9 +123,18 @@ def variant_config(bench, corner, option):
     text = CONFIG.read_text()
     config = tomllib.loads(text)
     entry = next((b for b in config["bench"] if b["name"] == bench), None)
-    if entry is None or "deck" not in entry:
-        raise ToleranceError(f"bench {bench} has no deck in {CONFIG}")
+    if entry is None:
+        raise ToleranceError(f"there is no bench {bench} in {CONFIG}")
     tag = f"{option or 'base'}_{bench}_{corner}"
+    path = WORK / f"tol_{tag}.toml"
+    if "deck" not in entry:
+        # A command bench's decks take the configuration's options alone
+        if option:
+            options = config["spice"]["options"]
+            text = text.replace(f'"{options}"', f'"{tighten(options, option)}"')
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        return path
     folder = WORK / tag
     folder.mkdir(parents=True, exist_ok=True)
     deck = Path(entry["deck"]).read_text()
@@ -137,7 +147,6 @@ def variant_config(bench, corner, option):
     copy = folder / Path(entry["deck"]).name
     copy.write_text(deck)
     text = text.replace(f'"{entry["deck"]}"', f'"{copy}"')
-    path = WORK / f"tol_{tag}.toml"
     path.write_text(text)
     return path
 
@@ -189,6 +198,8 @@ def run(bench, corner, option, reuse=False):
 def setting(bench, option):
     config = tomllib.loads(CONFIG.read_text())
     entry = next(b for b in config["bench"] if b["name"] == bench)
+    if "deck" not in entry:
+        return option_value(config["spice"]["options"], option)
     own = deck_options(Path(entry["deck"]).read_text())
     try:
         return option_value(own, option)

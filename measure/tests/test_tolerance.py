@@ -4,6 +4,7 @@
 
 import pytest
 
+from measure import tolerance
 from measure.tolerance import (ToleranceError, agrees, deck_options, logged_figures, margin,
                                option_value, parse_figures, tighten, verdict_of)
 
@@ -92,3 +93,12 @@ def test_a_row_missed_either_way_is_said_so():
     assert verdict_of(0.4, 0.6, "max", 0.5) == "differs"
     assert verdict_of(0.6, 0.4, "max", 0.5) == "differs"
     assert verdict_of(0.27, 0.274, "abs", 1.0) == "agrees"
+
+
+def test_a_command_bench_is_tightened_through_the_configuration(tmp_path, monkeypatch):
+    monkeypatch.setattr(tolerance, "WORK", tmp_path)
+    text = tolerance.variant_config("model", "tt", "reltol").read_text()
+    assert 'options = "reltol=1e-05 gmin=1e-15"' in text
+    assert tolerance.setting("model", "reltol") == 1e-4
+    base = tolerance.variant_config("model", "tt", "").read_text()
+    assert 'options = "reltol=1e-4 gmin=1e-15"' in base

@@ -1,0 +1,246 @@
+==========================================================
+nukta-column: wide-dynamic-range global-shutter column
+==========================================================
+
+1. Description
+==============
+
+Nukta-column is one column of a low-power global-shutter imager with a wide
+dynamic range, on SKY130 (sky130A), for 1.62 to 1.98 V and 0 to 70 C. Eight
+11-transistor pixels share one bus. Each pixel sets its own integration time
+by the multiple-reset method: at four checkpoints, which leave T/2, T/4, T/8
+and T/16 of T = 640 us, a pixel whose floating diffusion has fallen below the
+threshold is reset and its exponent rises by one. After the global transfer
+each pixel is read once by correlated double sampling, and the column
+rebuilds it as Value = (Man - Man_dark) * 2^EXP, EXP 0 to 4, with the eighth
+pixel dark. That is 24 dB more range than one integration gives.
+
+The column holds the pixels, a cascoded NMOS sink on the bus, a preamplifier
+with a StrongARM latch and SR latch, a two-capacitor sample-and-hold, kit
+inverters as line drivers, and the sequencing logic in SystemVerilog. The
+comparator, the sink and the sample-and-hold are drawn as one Magic cell, the
+core. A real-number SystemVerilog model of the column runs the same logic and
+takes its parameters from block benches at each corner.
+
+The block diagram below shows the signal path.
+
+::
+
+  PD0..PD7 (bench: current on 10 fF)      CLK 4 MHz     IB_SINK IB_AMP    VTHR
+        |                                    |              |      |        |
+  +-----v------+   BUS   +================== core, drawn (layout/core.tcl) ==+
+  | pixel x 8  |----+----|-> sink (bus floor) <----- EN_SINK, IB_SINK       |
+  | 11 T       |    |    |                                                   |
+  +------------+    +----|-> preamp --> StrongARM + SR --> CMP, CMP_N       |
+    ^ SEL WR FR_N   |    |     ^ INP = VTHR, IB_AMP, EN_AMP    ^ CMP_CLK     |
+    | RST_N SH_N DEC|    |                                                   |
+    |               +----|-> CDS sample-and-hold (2 x MIM) --> VS, VR        |
+    |                    |     ^ SHS SHS_N SHR SHR_N                         |
+    |                    +===================================================+
+  kit inverters (sky130_fd_sc_hd) <-- column_ctrl (SystemVerilog) --> EXP, PIX, VALID
+
+2. Pins
+=======
+
+The column subcircuit (spice/column.sp) has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - PD0 to PD7
+     - analog
+     - photodiode cathodes; pixel 7 is read last, and one pixel is kept dark
+   * - CLK
+     - input
+     - clock, 4 MHz; the logic uses both edges
+   * - RST_N
+     - input
+     - logic reset, active low
+   * - START
+     - input
+     - starts the frame after reset
+   * - IB_SINK, IB_AMP
+     - analog input
+     - bias currents of the sink and the preamplifier, 1.5 uA each from a PMOS mirror
+   * - VTHR
+     - analog input
+     - comparator threshold from the threshold replica (follower and select on a sink copy, gate 120 mV below the supply)
+   * - VS, VR
+     - analog output
+     - held signal and reset levels of the pixel being read; Man = VR - VS
+   * - EXP0 to EXP2
+     - output
+     - exponent of the pixel being read, valid with VALID
+   * - PIX0 to PIX2
+     - output
+     - number of the pixel being read, valid with VALID
+   * - VALID
+     - output
+     - high while VS, VR, EXP and PIX are valid
+   * - VDDA, VDDD
+     - supply
+     - analog supply and driver supply, both at the operating supply
+   * - VSS
+     - supply
+     - ground
+
+3. Operating conditions
+=======================
+
+The column is specified over the conditions below; the corners of the tables
+in section 5 lie at their ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - Supply, VDDA and VDDD
+     - 1.62 to 1.98 V
+     - 1.8 V typical
+   * - Temperature
+     - 0 to 70 C
+     - 27 C typical
+   * - Photocurrent
+     - 0.5 to 200 pA
+     - on a 10 fF bench photodiode that clips like a junction
+   * - Clock
+     - 4 MHz, both edges used
+     - 1.1 ns edges (10 to 90 %) through 1 kOhm in the benches
+   * - Bias currents
+     - 1.5 uA each
+     - sink and preamplifier, gated by the logic
+   * - Corners
+     - tt; ss 1.62 V 0 C; ff 1.98 V 70 C; sf 1.62 V 0 C; fs 1.62 V 70 C
+     - slow and fast corners with resistors and capacitors low and high
+
+4. Timing of a frame
+====================
+
+The clock period is 250 ns, and every instant below is an exact count of
+clock edges. In the column transient each logic output leaves 55 ns after
+the edge that makes it (the co-simulation bridge's delay). The frame runs as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - When
+     - What
+   * - Frame start
+     - ends at t = 0
+     - Every store is set and RST_N_PIX is low, so PD and FD reset to VDDA. At t = 0 every store is cleared while RST_N_PIX is still low: that is the release.
+   * - Window k = 1 to 4
+     - [t_k - 8 us, t_k], t_k = 320, 480, 560, 600 us
+     - Slot i (1 us) reads pixel i if EXP_i = k - 1. SEL_i is high over the slot's first two cycles, the comparator is strobed at the falling edge of the second, and the decision is taken on the next rising edge and written into the pixel's store over the second half of that cycle. The sink and preamplifier wake 9 us ahead.
+   * - Checkpoint k
+     - RST_N_PIX low over [t_k - 250 ns, t_k + 250 ns]
+     - Marked pixels reset; the stores are cleared at t_k, the exact release, and EXP_i rises by one for each marked pixel.
+   * - Transfer
+     - t = T = 640 us
+     - SH_N rises and each FD holds its mantissa. Over the next microsecond every store is set, so every PD is then held at reset.
+   * - Readout of pixel i
+     - [641 + 4i, 645 + 4i] us
+     - SEL_i and SHS from the start, SHS opens at 1.5 us, FR_N_i low for 250 ns, SHR opens at 3.5 us; VS, VR, EXP and PIX are valid over [3.5, 4.0] us.
+
+The exact releases make each integration T/2^EXP long whatever the decision
+was. A pixel left unmarked in slot 0 of window 4, 32.5 us after its release,
+reaches 80/32.5 of the threshold, so the threshold seen at FD must stay below
+171 mV for the mantissa to stay below 420 mV.
+
+5. Results
+==========
+
+The table below gives each row of the specification at each corner. Where a
+bench instantiates the core, the core is its Magic extraction with wiring
+capacitance, and the pixels, drivers and replica are schematic netlists with
+their junction areas; signoff names such a run "schematic" because the pixel
+has no layout. The model row compares the real-number model with the
+transistor column at the same corner.
+
+.. results table: generated by measure/results_table.py, do not edit
+.. end of results table
+
+The column bench at tt reads each pixel as below.
+
+.. pixel table: generated by measure/results_table.py, do not edit
+.. end of pixel table
+
+6. Characteristic curves
+========================
+
+6.1 One frame
+-------------
+
+The floating diffusion of each pixel over one frame at tt, from the column
+bench of the run named in section 5, is shown below.
+
+.. image:: plots/column_frame_tt.png
+
+6.2 Rebuilt value against photocurrent
+--------------------------------------
+
+The rebuilt value over 63 photocurrents from 0.5 to 200 pA comes from the
+real-number model at tt and at the two extreme corners (``make transfer``,
+measure/transfer_curve.py, with its figures in doc/transfer.csv). These are
+model figures. The grey lines mark the exponent steps at tt.
+
+.. image:: plots/transfer.png
+
+6.3 Mantissa INL
+----------------
+
+The deviation of the mantissa from a best-fit line over 0 to 0.5 V, from the
+inl bench at tt of the run named in section 5, is shown below.
+
+.. image:: plots/inl_tt.png
+
+6.4 Comparator offset
+---------------------
+
+The input offset of the comparator over the 40 mismatch samples of the
+offset bench at tt (schematic netlists) is shown below.
+
+.. image:: plots/offset_tt.png
+
+6.5 Power by block
+------------------
+
+The average analog power over the frame and its readout at tt is split by
+block below, from the supply currents of the column bench. The sink's share
+is its current over the readout, where it alone is on, and the
+preamplifier's is the current over the windows less the sink's; the rest of
+VDDA is the pixels, latch and sample-and-hold.
+
+.. image:: plots/power_tt.png
+
+6.6 Layout of the core
+----------------------
+
+The core measures 37.7 x 46.5 um. Its preamplifier pair is common-centroid
+with dummies, the latch pair and the sink's mirror are interleaved, and the
+two MIM capacitors sit side by side.
+
+.. image:: plots/core_layout.png
+
+7. Noise
+========
+
+The readout noise is not given. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the noise of the clocked readout could
+only be estimated from .noise, and that estimate has not been made.
+
+8. Known limitations
+====================
+
+The rows that are not met stand in signoff/pending with their figures and
+reasons, and doc/failures.md records each design failure with its cause and
+the attempts made. The read history row misses its 0.5 mV budget: a pixel
+150 mV below reset is still 2 to 4 mV low 20 us after its own read, because
+its follower's source recovers from the bus level only through subthreshold
+current.

@@ -134,6 +134,19 @@ Every idle clock edge still costs about 20 time points: ngspice restarts its
 step at a tenth of the last one after each breakpoint and can only double it
 on each accepted point, and every device of the column is evaluated at each.
 
+Fix: the time reversals of the smooth clock came from d_cosim itself. An
+output that Icarus makes inside a step longer than the bridge's delay (1 ns)
+is already in the past, and the bridge's recovery sends Icarus back. With the
+bridge delay at 55 ns, longer than the benches' largest step (50 ns), every
+output is due after the step that made it. The bench clock is now a tanh-edged
+4 MHz source (1.1 ns from 10 to 90 %) through its 1 kOhm, with no
+breakpoints. On the first 40 us at tt this took 15 s against 42 s, with no
+reversal (a 5 ns delay still met reversals); the whole frame at tt took 365 s
+of ngspice time beside four other runs, with 0 faults and rebuild 1.38 %
+(1.17 % before, within the tolerance record's spread). The logic's outputs
+now lag their clock edge by 55 ns; section 4 of the design review checks the
+timing.
+
 ## DEC sagged while setting every store
 When all eight stores are set at once (after the transfer), DEC drives eight
 latches through their write devices. At sf_cold its buf_2 driver sagged to
@@ -260,3 +273,42 @@ the same tail showed at tt instead (0.43 pA), and with the bus at 0.6 V it
 fell outside the window. The FD hold drift stays within budget (0.27 mV at
 ff_hot). Open, with the read history above: the follower's source has no
 defined idle current.
+
+## Stock Verilog reader stopped on the timebase
+The flow's default front end, Yosys's own `read_verilog -sv`, stopped with a
+syntax error inside timebase.sv's `window_open` function, which Icarus
+accepts. Fix: the flow reads the logic through read_slang
+(`SYNTH_HDL_FRONTEND = slang` in flow/config.mk); the sources are unchanged.
+
+## Model against the transistor column at tt
+The model bench compares the model's seven rebuilt values with the transistor
+column's at the same corner; the limit is 2 % of reading. Three attempts at
+tt, each against the same transistor run:
+- A constant capacitance for PD and FD, the reset, FD-reset and shutter
+  pedestals, the follower's transfer from a DC sweep and the threshold from a
+  DC sweep of a held FD: 5.4 %. The threshold came out 126 mV below reset,
+  against 91 mV in the column, because selecting a floating FD pulls it down
+  33 to 42 mV; the exponent-0 pixels read 2 to 5 % high in the transistors.
+- A capacitance that falls with the drop (27.6 fF less 19 fF/V), the shutter
+  and select steps at two levels, the threshold on floating pixels read as a
+  window reads them, the read history of the history bench, and a table of
+  FD's slow rise after a release (the follower's source relaxing, up to
+  6 mV over a frame for a dark pixel) against photocurrent and time: 2.9 %.
+  The bright pixels now read 2 to 3 % high: the dark pixel, read in window 1,
+  ends 1.6 mV below the model, and the bright ones 1 to 2 mV above it.
+- The same with the relaxation started over at each window read: 3.2 %, not
+  kept.
+The row stays in `signoff/pending` with its figures. The missing piece is
+the follower's source node itself: its relaxation depends on the pixel's
+level, its photocurrent and its read history together, which the model's
+tables take one at a time.
+
+## Kit cells that break the kit's layout rules
+The first routed logic was clean in the router's own check, but Magic's full
+deck found 85 licon.8a errors in its GDS, all inside instances of
+clkdlybuf4s15_1 (the flow's output buffers) and a2111oi_0, and the flow's
+KLayout deck flagged 8,773 items, nearly all li spacing and area. The stock
+sky130hd platform does not keep out the cells that the kit itself lists as
+breaking its rules. Fix: flow/config.mk adds that list to DONT_USE_CELLS;
+the final GDS then reads 0 errors in both decks.
+
