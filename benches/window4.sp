@@ -18,7 +18,7 @@
 .param t_ramp   = 2u
 .param t_reset  = 3u
 .param t_start  = 4.1u
-.param t_stop   = 47.5u
+.param t_stop   = 48u
 .param step     = 0.12
 
 * Supplies from a ramp
@@ -99,7 +99,9 @@ Cvalid    VALID  0  5f
 .save v(xcol.dec) v(xcol.rst_n_pix) v(xcol.sh_n) v(xcol.cmp_clk) v(xcol.cmp)
 .save v(xcol.bus) v(vthr) v(vdda)
 
-.options klu
+* reltol 1e-3 as in the column bench, recorded against 1e-4 in the table of
+* simulator tolerances; at 1e-4 a run took three times as long
+.options reltol=1e-3 klu
 .tran 2n {t_stop} 0 50n
 
 .control

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 from measure import model  # noqa: E402
 from measure.column import analyse, photocurrents  # noqa: E402
+from measure.ngspice import SimulationError, run_deck  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
 MODEL_RUN = ROOT / "build/model/model_run.vvp"
@@ -34,10 +35,6 @@ RELEASE = 4.5e-6
 STROBES = np.array([40.5e-6 + 1e-6 * slot for slot in range(8)])
 FIRST_DROPS = (0.03, 0.17)
 THRESHOLD_PASSES = 3
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
-                   r"Timestep too small|Unable to open|interrupted due to error|"
-                   r"time is behind vtime|event is in the past|measure .* failed|"
-                   r"could not find a valid modelname", re.MULTILINE | re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
@@ -66,22 +63,6 @@ def expand(text, environment, cells, seen=()):
 
     text = INCLUDE.sub(include, text)
     return text.replace("$ROOT", environment["$ROOT"])
-
-
-def simulate(folder, name, text):
-    """Run one deck in the folder; any ngspice error fails the bench."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
-    output = log.read_text(errors="replace")
-    found = ERROR.search(output)
-    if found or done.returncode != 0:
-        reason = found.group(0) if found else f"exit {done.returncode}"
-        raise model.ModelError(f"{name} failed: {reason} (see {log})")
-    return output
 
 
 def ordered(currents):
@@ -115,7 +96,7 @@ def threshold(folder, text, shared):
     trials = []
     charges = np.linspace(FIRST_DROPS[0] * shared, FIRST_DROPS[1] * shared, len(STROBES))
     for number in range(THRESHOLD_PASSES):
-        simulate(folder, f"model_threshold{number + 1}", with_currents(text, charges / (STROBES - RELEASE)))
+        run_deck(folder, f"model_threshold{number + 1}", with_currents(text, charges / (STROBES - RELEASE)))
         rows = model.table((folder / "threshold.txt").read_text(), 20)
         trials += list(zip(charges, model.decisions(rows, STROBES), model.fd_at_strobes(rows, STROBES)))
         level, (below, above), width = model.fd_threshold(trials)
@@ -142,17 +123,17 @@ def block_parameters(folder, environment, cells):
         return with_kit(expand((ROOT / "benches" / f"{name}.sp").read_text(), environment, cells), environment)
 
     text = bench("model_pixel")
-    log = simulate(folder, "model_pixel", text)
+    log = run_deck(folder, "model_pixel", text)
     parameters = model.pixel_parameters(model.measures(log, PIXEL_MEASURES), deck_parameter(text, "i_lit"))
-    log = simulate(folder, "model_readout", bench("model_readout"))
+    log = run_deck(folder, "model_readout", bench("model_readout"))
     parameters |= model.sample_hold(log)
     points = model.follower_points(model.table((folder / "follower.txt").read_text(), 4),
                                    parameters["vdd"])
-    log = simulate(folder, "history", bench("history"))
+    log = run_deck(folder, "history", bench("history"))
     parameters["history_step"], parameters["history_tau"] = model.history_tables(
         model.measures(log, HISTORY_MEASURES))
     text = bench("model_relax")
-    simulate(folder, "model_relax", text)
+    run_deck(folder, "model_relax", text)
     parameters["relax"] = model.relax_table(
         model.table((folder / "relax.txt").read_text(), 16), ordered(photocurrents(text)),
         parameters["c_shared"], parameters["c_slope"], RELEASE)
@@ -213,7 +194,7 @@ def main(arguments):
     model_values = model.rebuilt(reads, currents)
 
     # The transistor column, simulated here
-    simulate(folder, "column", with_kit(expand(column_text, environment, cells), environment))
+    run_deck(folder, "column", with_kit(expand(column_text, environment, cells), environment))
     report = analyse(read_raw(folder / "column.raw"), currents, START_AFTER)
     if report["rebuild_err_pct"] is None:
         raise model.ModelError("the transistor column did not read every pixel")
@@ -236,6 +217,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (model.ModelError, KeyError, OSError) as error:
+    except (model.ModelError, SimulationError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -28,6 +28,9 @@ FIGURES = {
 }
 
 
+# Time-outs of the tighter runs, against the configuration's
+TIGHTER_PATIENCE = 3
+
 # Benches whose row is a statistic over mismatch samples; the rest run nominal
 SAMPLED = {"offset"}
 
@@ -127,6 +130,9 @@ def variant_config(bench, corner, option):
         raise ToleranceError(f"there is no bench {bench} in {CONFIG}")
     tag = f"{option or 'base'}_{bench}_{corner}"
     path = WORK / f"tol_{tag}.toml"
+    if option:
+        # A tenfold tighter run may take several times as long
+        text = f"patience = {TIGHTER_PATIENCE}\n" + text
     if "deck" not in entry:
         # A command bench's decks take the configuration's options alone
         if option:

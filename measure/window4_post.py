@@ -4,13 +4,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.column import SURE_MARK, ColumnError  # noqa: E402
+from measure.ngspice import refuse_log, run_deck  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 from measure.window4 import analyse, figures  # noqa: E402
 
@@ -20,9 +20,6 @@ PLACED_PIXEL = 0
 PLACED_BAND = 0.5e-3
 MOST_PASSES = 3
 FIRST_RAW = "window4.raw"
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
-                   r"Timestep too small|Unable to open|interrupted due to error|"
-                   r"time is behind vtime|event is in the past", re.MULTILINE)
 
 
 def placed_drop(report):
@@ -51,22 +48,9 @@ def with_capacitance(deck_text, farads, raw_name):
     return text
 
 
-def refuse_log(log, exit_code=0):
-    """Fail on any error that ngspice or the logic's co-simulation wrote in the log."""
-    found = ERROR.search(log.read_text(errors="replace"))
-    if found or exit_code != 0:
-        raise ColumnError(f"ngspice failed in {log}: " + (found.group(0) if found else f"exit {exit_code}"))
-
-
 def simulate(folder, name, deck_text, t_stop):
     """One more pass of the deck in the run's folder; any ngspice error fails it."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
-    refuse_log(log, done.returncode)
+    run_deck(folder, name, deck_text)
     vectors = read_raw(folder / f"{name}.raw")
     if vectors["time"][-1] < t_stop * (1 - 1e-6):
         raise ColumnError(f"{name} ended at {vectors['time'][-1]:g} s, before {t_stop:g} s")

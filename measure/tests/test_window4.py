@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import measure.window4_post as post
+from measure.ngspice import SimulationError
 from measure.column import ColumnError
 from measure.tests.lines import logic_line
 from measure.window4 import analyse, figures
@@ -229,7 +230,7 @@ def test_rerun_deck_sets_capacitance_and_its_own_record():
 def test_log_with_a_simulation_error_fails(tmp_path, line):
     log = tmp_path / "run.log"
     log.write_text(f"Circuit: window4\n{line}\nNo. of Data Rows : 100\n")
-    with pytest.raises(ColumnError):
+    with pytest.raises(SimulationError):
         post.refuse_log(log)
 
 
@@ -237,7 +238,7 @@ def test_clean_log_passes_unless_ngspice_exited_badly(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: window4\nNo. of Data Rows : 100\nTotal elapsed time (seconds) = 70.1\n")
     post.refuse_log(log)
-    with pytest.raises(ColumnError):
+    with pytest.raises(SimulationError):
         post.refuse_log(log, 1)
     with pytest.raises(FileNotFoundError):
         post.refuse_log(tmp_path / "missing.log")

@@ -1,0 +1,35 @@
+# ============================================================================
+# ngspice.py          one batch run of a deck, and its log's errors
+# ============================================================================
+
+import re
+import subprocess
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                   r"Timestep too small|Unable to open|interrupted due to error|"
+                   r"time is behind vtime|event is in the past|measure .* failed|"
+                   r"could not find a valid modelname", re.MULTILINE)
+
+
+class SimulationError(ValueError):
+    pass
+
+
+def refuse_log(log, exit_code=0):
+    """Fail on any error that ngspice or the logic's co-simulation wrote in the log."""
+    text = log.read_text(errors="replace")
+    found = ERROR.search(text)
+    if found or exit_code != 0:
+        raise SimulationError(f"ngspice failed in {log}: " + (found.group(0) if found else f"exit {exit_code}"))
+    return text
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp in the folder, run it in batch, and return its log."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    return refuse_log(log, done.returncode)

@@ -312,3 +312,13 @@ sky130hd platform does not keep out the cells that the kit itself lists as
 breaking its rules. Fix: flow/config.mk adds that list to DONT_USE_CELLS;
 the final GDS then reads 0 errors in both decks.
 
+## Window-4 run ended short of its last check
+The first whole run with the bridge delay voided the window-4 bench at every
+corner: its deck stopped at 47.5 us, and the checks after checkpoint 4 need
+1.2 us past the end of its reset pulse, which now ends 55 ns later, 7.5 ns
+past the run. The deck now stops at 48 us. The same bench took 220 s at tt
+at reltol 1e-4 and 72 s at 1e-3, with the same mantissa (206.82 mV) and
+threshold (93.75 mV against 93.7 mV before the smooth clock), so it now runs
+at 1e-3 like the column bench, recorded against 1e-4 in the table of
+simulator tolerances.
+
