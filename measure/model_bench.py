@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from measure import model  # noqa: E402
 from measure.column import analyse, photocurrents  # noqa: E402
-from measure.ngspice import SimulationError, run_deck  # noqa: E402
+from measure.ngspice import SimulationError, finish_deck, run_deck, start_deck  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
 MODEL_RUN = ROOT / "build/model/model_run.vvp"
@@ -179,22 +179,30 @@ def main(arguments):
     netlist = Path(environment["$SIGNOFF_NETLIST"]).read_text()
     cells = set(name.lower() for name in SUBCKT.findall(netlist))
 
-    parameters = block_parameters(folder, environment, cells)
-    parameters_path = folder / "model.params"
-    if arguments == ["--parameters"]:
-        print_parameters(parameters)
-        return
-    if arguments:
+    if arguments not in ([], ["--parameters"]):
         raise model.ModelError(f"unknown arguments {arguments}")
-
-    # The model at the column bench's photocurrents
     column_text = (ROOT / "benches/column.sp").read_text()
-    currents = photocurrents(column_text)
-    reads = model.readout(run_model(folder, parameters_path, currents), len(currents))
-    model_values = model.rebuilt(reads, currents)
 
-    # The transistor column, simulated here
-    run_deck(folder, "column", with_kit(expand(column_text, environment, cells), environment))
+    if arguments:
+        print_parameters(block_parameters(folder, environment, cells))
+        return
+
+    # The transistor column starts first and runs beside the block benches,
+    # which take a tenth of its time
+    column = start_deck(folder, "column", with_kit(expand(column_text, environment, cells), environment))
+    try:
+        parameters = block_parameters(folder, environment, cells)
+
+        # The model at the column bench's photocurrents
+        currents = photocurrents(column_text)
+        reads = model.readout(run_model(folder, folder / "model.params", currents), len(currents))
+        model_values = model.rebuilt(reads, currents)
+    finally:
+        if column[0].poll() is None and sys.exc_info()[0] is not None:
+            column[0].kill()
+
+    # The transistor column
+    finish_deck(column)
     report = analyse(read_raw(folder / "column.raw"), currents, START_AFTER)
     if report["rebuild_err_pct"] is None:
         raise model.ModelError("the transistor column did not read every pixel")

@@ -24,12 +24,23 @@ def refuse_log(log, exit_code=0):
     return text
 
 
-def run_deck(folder, name, text):
-    """Write NAME.sp in the folder, run it in batch, and return its log."""
+def start_deck(folder, name, text):
+    """Write NAME.sp in the folder and start it in batch; returns the run."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
-    return refuse_log(log, done.returncode)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish_deck(run):
+    """Wait for a started run and return its log; any error fails it."""
+    process, log = run
+    return refuse_log(log, process.wait())
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp in the folder, run it in batch, and return its log."""
+    return finish_deck(start_deck(folder, name, text))

@@ -102,9 +102,15 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+# What a bench that simulates no netlist of its own judges
+COMMAND_WORDS = {"logic": "RTL in Icarus", "flow": "routed netlist in OpenSTA"}
+
+
 def netlist_text(config, row, netlist):
     """signoff's netlist word, with the drawn cells a column bench holds."""
     bench = row["figure"].split(".")[0]
+    if netlist == "configured":
+        return COMMAND_WORDS.get(bench, netlist)
     held = [cell for cell in config["drawn"]
             if cell in config["benches"].get(bench, "").split() or instantiates(config["benches"].get(bench, ""), cell)]
     if netlist == "schematic" and held:

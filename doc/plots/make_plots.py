@@ -66,7 +66,7 @@ def power_by_block(vectors):
     sink_on = high_intervals(time, vectors["v(xcol.en_sink)"], half)
     amp_on = high_intervals(time, vectors["v(xcol.en_amp)"], half)
     release, end = 6e-6, float(time[-1])
-    readout = [(s, e) for s, e in sink_on if not any(a <= s < b for a, b in amp_on)]
+    readout = [(s, e) for s, e in sink_on if not any(s < b and e > a for a, b in amp_on)]
     if not readout or not amp_on:
         raise ValueError("the run shows no readout or no window")
     idle = mean_over(time, supply, 100e-6, 300e-6)

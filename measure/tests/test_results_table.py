@@ -74,3 +74,11 @@ def test_pixel_lines_pair_currents():
     assert lines[1] == ["1", "dark", "0", "68.70", "", ""]
     with pytest.raises(ResultsError):
         results.pixel_lines(post, deck + "xpd2 PD2 0 photodiode iph=1p\n")
+
+
+def test_command_rows_name_what_they_judge(tmp_path):
+    path = write(tmp_path, "logic_bench,tt,0,failures,configured\nflow_route,tt,0,violations,configured\n")
+    lines = results.table_rows("signoff/column.toml", path, set())
+    assert row_of(lines, "logic_bench")[-2] == "RTL in Icarus"
+    assert row_of(lines, "flow_route")[-2] == "routed netlist in OpenSTA"
+
