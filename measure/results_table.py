@@ -196,7 +196,7 @@ def replace_between(text, markers, body):
     pattern = re.compile(re.escape(start) + r".*?" + re.escape(end), re.DOTALL)
     if len(pattern.findall(text)) != 1:
         raise ResultsError(f"the document must hold the markers '{start}' and '{end}' once")
-    return pattern.sub(lambda _: f"{start}\n{body}\n{end}", text)
+    return pattern.sub(lambda _: f"{start}\n\n{body}\n\n{end}", text)
 
 
 def main(argv=None):

@@ -60,7 +60,7 @@ def test_garbled_values_fail(tmp_path):
 def test_markers_replaced_once():
     text = f"a\n{results.MARKDOWN[0]}\nold\n{results.MARKDOWN[1]}\nb\n"
     assert results.replace_between(text, results.MARKDOWN, "new") == \
-        f"a\n{results.MARKDOWN[0]}\nnew\n{results.MARKDOWN[1]}\nb\n"
+        f"a\n{results.MARKDOWN[0]}\n\nnew\n\n{results.MARKDOWN[1]}\nb\n"
     with pytest.raises(ResultsError):
         results.replace_between("no markers", results.MARKDOWN, "new")
 
