@@ -9,18 +9,18 @@ A row missed at both settings has no margin, and only the two figures are given.
 
 | Bench | Corner | Option | Figure | At setting | Tighter | Margin left | Verdict | ngspice time (s) |
 |---|---|---|---|---|---|---|---|---|
-| column | fs_hot | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 932 / 942 |
-| column | fs_hot | gmin 1e-15 against 1e-16 | power_uw | 0.7639 | 0.7639 | 10.2361 | agrees | 932 / 942 |
-| column | fs_hot | gmin 1e-15 against 1e-16 | rebuild_err_pct | 3.347 | 3.357 | 3.643 | agrees | 932 / 942 |
-| column | fs_hot | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 932 / 1539 |
-| column | fs_hot | reltol 1e-3 against 1e-4 | power_uw | 0.7639 | 0.7639 | 10.2361 | agrees | 932 / 1539 |
-| column | fs_hot | reltol 1e-3 against 1e-4 | rebuild_err_pct | 3.347 | 3.268 | 3.732 | agrees | 932 / 1539 |
-| column | tt | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 941 / 968 |
-| column | tt | gmin 1e-15 against 1e-16 | power_uw | 0.844 | 0.844 | 10.156 | agrees | 941 / 968 |
-| column | tt | gmin 1e-15 against 1e-16 | rebuild_err_pct | 1.17 | 1.161 | 5.839 | agrees | 941 / 968 |
-| column | tt | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 941 / 1653 |
-| column | tt | reltol 1e-3 against 1e-4 | power_uw | 0.844 | 0.8439 | 10.1561 | agrees | 941 / 1653 |
-| column | tt | reltol 1e-3 against 1e-4 | rebuild_err_pct | 1.17 | 1.427 | 5.573 | agrees | 941 / 1653 |
+| column | fs_hot | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 498 / 514 |
+| column | fs_hot | gmin 1e-15 against 1e-16 | power_uw | 0.7632 | 0.7624 | 10.2376 | agrees | 498 / 514 |
+| column | fs_hot | gmin 1e-15 against 1e-16 | rebuild_err_pct | 3.068 | 3.31 | 3.69 | agrees | 498 / 514 |
+| column | fs_hot | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 498 / 1845 |
+| column | fs_hot | reltol 1e-3 against 1e-4 | power_uw | 0.7632 | 0.7639 | 10.2361 | agrees | 498 / 1845 |
+| column | fs_hot | reltol 1e-3 against 1e-4 | rebuild_err_pct | 3.068 | 3.285 | 3.715 | agrees | 498 / 1845 |
+| column | tt | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 523 / 494 |
+| column | tt | gmin 1e-15 against 1e-16 | power_uw | 0.8429 | 0.8432 | 10.1568 | agrees | 523 / 494 |
+| column | tt | gmin 1e-15 against 1e-16 | rebuild_err_pct | 1.381 | 1.32 | 5.68 | agrees | 523 / 494 |
+| column | tt | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 523 / 1985 |
+| column | tt | reltol 1e-3 against 1e-4 | power_uw | 0.8429 | 0.8438 | 10.1562 | agrees | 523 / 1985 |
+| column | tt | reltol 1e-3 against 1e-4 | rebuild_err_pct | 1.381 | 1.433 | 5.567 | agrees | 523 / 1985 |
 | history | ff_hot | gmin 1e-15 against 1e-16 | history_mv | 3.775 | 3.774 | -3.274 | row missed at both | - / - |
 | history | ff_hot | reltol 1e-4 against 1e-5 | history_mv | 3.775 | 3.797 | -3.297 | row missed at both | - / - |
 | history | tt | gmin 1e-15 against 1e-16 | history_mv | 2.419 | 2.419 | -1.919 | row missed at both | - / - |
@@ -37,6 +37,8 @@ A row missed at both settings has no margin, and only the two figures are given.
 | latch_decide | tt | gmin 1e-15 against 1e-16 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - |
 | latch_decide | tt | reltol 1e-4 against 1e-5 | decide_ns | 0.52 | 0.521 | 19.479 | agrees | - / - |
 | latch_decide | tt | reltol 1e-4 against 1e-5 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - |
+| model | tt | gmin 1e-15 against 1e-16 | model_err_pct | 2.928 | 3.203 | -1.203 | row missed at both | - / - |
+| model | tt | reltol 1e-4 against 1e-5 | model_err_pct | 2.928 | 2.886 | -0.886 | row missed at both | - / - |
 | offset | tt | gmin 1e-15 against 1e-16 | offset_mv | 2.84 | 2.84 | 7.16 | agrees | - / - |
 | offset | tt | reltol 1e-4 against 1e-5 | offset_mv | 2.84 | 2.81 | 7.19 | agrees | - / - |
 | pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - |
@@ -63,11 +65,11 @@ A row missed at both settings has no margin, and only the two figures are given.
 | swing | sf_cold | reltol 1e-4 against 1e-5 | swing_v | 0.5876 | 0.5875 | 0.0875 | agrees | - / - |
 | swing | tt | gmin 1e-15 against 1e-16 | swing_v | 0.816 | 0.816 | 0.316 | agrees | - / - |
 | swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.816 | 0.8159 | 0.3159 | agrees | - / - |
-| window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 208.1 | 208.1 | 211.9 | agrees | 169 / 176 |
-| window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 169 / 176 |
-| window4 | ss_cold | reltol 1e-4 against 1e-5 | w4_mantissa_mv | 208.1 | 208.1 | 211.9 | agrees | 169 / 289 |
-| window4 | ss_cold | reltol 1e-4 against 1e-5 | window4_faults | 0 | 0 | 0 | agrees | 169 / 289 |
-| window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.82 | 206.81 | 213.19 | agrees | 182 / 177 |
-| window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 182 / 177 |
-| window4 | tt | reltol 1e-4 against 1e-5 | w4_mantissa_mv | 206.82 | 206.81 | 213.19 | agrees | 182 / 317 |
-| window4 | tt | reltol 1e-4 against 1e-5 | window4_faults | 0 | 0 | 0 | agrees | 182 / 317 |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 207.84 | 208.07 | 211.93 | agrees | 101 / 76 |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 101 / 76 |
+| window4 | ss_cold | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 207.84 | 208.09 | 211.91 | agrees | 101 / 252 |
+| window4 | ss_cold | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 101 / 252 |
+| window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.82 | 206.84 | 213.16 | agrees | 69 / 51 |
+| window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 69 / 51 |
+| window4 | tt | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 206.82 | 206.83 | 213.17 | agrees | 69 / 214 |
+| window4 | tt | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 69 / 214 |
