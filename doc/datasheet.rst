@@ -473,7 +473,8 @@ inl bench at tt of the run named in section 5, is shown below.
 ---------------------
 
 The input offset of the comparator over the 40 mismatch samples of the
-offset bench at tt (schematic netlists) is shown below.
+offset bench at tt, in the run named in section 5 (schematic netlists), is
+shown below.
 
 .. image:: plots/offset_tt.png
 
@@ -481,7 +482,8 @@ offset bench at tt (schematic netlists) is shown below.
 ------------------
 
 The average analog power over the frame and its readout at tt is split by
-block below, from the supply currents of the column bench. The sink's share
+block below, from the supply currents of the column bench at tt in the run
+named in section 5 (schematic pixels, extracted core). The sink's share
 is its current over the readout, where it alone is on, and the
 preamplifier's is the current over the windows less the sink's; the rest of
 VDDA is the pixels, latch and sample-and-hold.
@@ -491,7 +493,8 @@ VDDA is the pixels, latch and sample-and-hold.
 6.6 Layout of the core
 ----------------------
 
-The core measures 37.7 x 46.5 um. Its preamplifier pair is common-centroid
+The core, drawn by layout/core.tcl and pictured by layout/plot_core.py,
+measures 37.7 x 46.5 um. Its preamplifier pair is common-centroid
 with dummies, the latch pair and the sink's mirror are interleaved, and the
 two MIM capacitors sit side by side.
 

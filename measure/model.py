@@ -134,6 +134,8 @@ def sample_hold(log_text):
 # current's row holds its last value once it has dropped RELAX_SPAN
 RELAX_TIMES = [0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6, 160e-6, 320e-6, 640e-6]
 RELAX_SPAN = 0.45
+
+
 def relax_table(rows, currents, shared, slope, release):
     """FD less its integration, against time after the release, for each current.
 
