@@ -9,7 +9,7 @@ STDCELLS   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 PYTHON     ?= python3
 export TMPDIR := /tmp
 
-CELLS      := pixel sink preamp latch cds_sh
+CELLS      := pixel sink preamp latch cds_sh idle_bias
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 DRIVERS    := inv_1 inv_2 inv_4 buf_1 buf_2
 RTL        := $(wildcard rtl/*.sv)

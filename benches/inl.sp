@@ -19,6 +19,11 @@ Vdda  VDDA  0  pwl(0 0 {t_ramp} {vdd})
 Vib   VIB   0  pwl(0 0 {t_ramp} {vdd})
 xbias IB_SINK IB_AMP VIB 0 bench_bias iref=1.5u
 
+* Idle bias as in the column: the always-on reference, the select drivers'
+* low rail and the bus keeper
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
+xidle      IB_IDLE BUS 0 idle_bias
+
 * Store set, reset, release at t_rel, expose, close, read
 Vdec  DEC_S  0  pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
 Vwr   WR_S   0  pwl(0 0 3.2u 0 3.201u {vdd} 3.5u {vdd} 3.501u 0 5u 0 5.001u {vdd} {t_rel} {vdd} {t_rel+1n} 0)
@@ -30,18 +35,18 @@ Vshs  SHS_S  0  pwl(0 0 {t_read} 0 {t_read+1n} {vdd} {t_read+1.5u} {vdd} {t_read
 Vshr  SHR_S  0  pwl(0 0 {t_read+2u} 0 {t_read+2.001u} {vdd} {t_read+3.5u} {vdd} {t_read+3.501u} 0)
 Ven   EN_S   0  pwl(0 0 5u 0 5.001u {vdd})
 xdrive DEC_S WR_S RST_S SH_S SEL_S FR_S SHS_S SHR_S EN_S
-+ DEC WR RST_N SH_N SEL FR_N SHS SHS_N SHR SHR_N EN VDDA 0 pixel_drive
++ DEC WR RST_N SH_N SEL FR_N SHS SHS_N SHR SHR_N EN VDDA 0 IB_IDLE pixel_drive
 
 * Pixel under test, seven idle pixels on the bus
 xpd0   PD0 0 photodiode iph=1n
 xpix0  PD0 BUS DEC SEL WR FR_N RST_N SH_N VDDA 0 pixel
-xpix1  PD1 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix2  PD2 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix3  PD3 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix4  PD4 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix5  PD5 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix6  PD6 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix7  PD7 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
+xpix1  PD1 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix2  PD2 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix3  PD3 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix4  PD4 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix5  PD5 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix6  PD6 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix7  PD7 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
 Cw_bus BUS 0 20f
 
 * Comparator idle: preamplifier off, clock low

@@ -4,9 +4,9 @@
 
 * The column's own kit drivers on the pixel and sample-and-hold lines. Each
 * source gives the complement of its line, as the logic does, through
-* 1 kOhm.
+* 1 kOhm. The select driver pulls low to the idle bias's rail SEL_LO.
 .subckt model_drive L_DEC L_WR L_RST L_SH L_SEL L_FR L_SHS L_SHR L_CLK
-+ DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD VSS
++ DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD VSS SEL_LO
 Rdec   L_DEC  I_DEC  1k
 Rwr    L_WR   I_WR   1k
 Rrst   L_RST  I_RST  1k
@@ -20,7 +20,7 @@ xdec   I_DEC  VSS VSS VDDD VDDD DEC       sky130_fd_sc_hd__inv_4
 xwr    I_WR   VSS VSS VDDD VDDD WR        sky130_fd_sc_hd__inv_1
 xrst   I_RST  VSS VSS VDDD VDDD RST_N_PIX sky130_fd_sc_hd__inv_2
 xsh    I_SH   VSS VSS VDDD VDDD SH_N      sky130_fd_sc_hd__inv_2
-xsel   I_SEL  VSS VSS VDDD VDDD SEL       sky130_fd_sc_hd__inv_1
+xsel   I_SEL  SEL_LO VSS VDDD VDDD SEL    sky130_fd_sc_hd__inv_1
 xfr    I_FR   VSS VSS VDDD VDDD FR_N      sky130_fd_sc_hd__inv_1
 xshs   I_SHS  VSS VSS VDDD VDDD SHS       sky130_fd_sc_hd__inv_1
 xshsn  I_SHS  VSS VSS VDDD VDDD SHS_N     sky130_fd_sc_hd__buf_1

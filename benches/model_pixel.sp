@@ -30,12 +30,12 @@ Vshs   L_SHS  0  pwl(0 0 {t_ramp} {vdd})
 Vshr   L_SHR  0  pwl(0 0 {t_ramp} {vdd})
 Vclk   L_CLK  0  pwl(0 0 {t_ramp} {vdd})
 xdrive L_DEC L_WR L_RST L_SH L_SEL L_FR L_SHS L_SHR L_CLK
-+      DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 model_drive
++      DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 IB_IDLE model_drive
 Vsel_l L_SEL_L 0 pwl(0 0 {t_ramp} {vdd} 77u {vdd} 77.001u 0 81u 0 81.001u {vdd})
 Vfr_l  L_FR_L 0  pwl(0 0 78.75u 0 78.751u {vdd} 79u {vdd} 79.001u 0)
 Rsel_l L_SEL_L I_SEL_L 1k
 Rfr_l  L_FR_L  I_FR_L  1k
-xsel_l I_SEL_L 0 0 VDDD VDDD SEL_L  sky130_fd_sc_hd__inv_1
+xsel_l I_SEL_L IB_IDLE 0 VDDD VDDD SEL_L  sky130_fd_sc_hd__inv_1
 xfr_l  I_FR_L  0 0 VDDD VDDD FR_N_L sky130_fd_sc_hd__inv_1
 Cw_sel_l SEL_L  0 8f
 Cw_fr_l  FR_N_L 0 8f
@@ -53,6 +53,9 @@ Vena   L_ENA  0  pwl(0 0 {t_ramp} {vdd})
 Rena   L_ENA  I_ENA  1k
 xena   I_ENA  0 0 VDDD VDDD EN_AMP  sky130_fd_sc_hd__inv_1
 xbias  IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
+* The column's idle bias: select drivers' low rail and bus keeper
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
+xidle      IB_IDLE BUS 0 idle_bias
 Vthr   VTHR_SRC 0 pwl(0 0 {t_ramp} 1)
 Rthr   VTHR_SRC VTHR 1k
 xcore BUS VTHR CMP_CLK EN_AMP IB_AMP EN_SINK IB_SINK SHS SHS_N SHR SHR_N

@@ -32,7 +32,7 @@ Vshs   L_SHS  0  dc {vdd} pwl(0 0 {t_ramp} {vdd} 3u {vdd} 3.001u 0 5u 0 5.001u {
 Vshr   L_SHR  0  dc {vdd} pwl(0 0 {t_ramp} {vdd} 5.5u {vdd} 5.501u 0 7u 0 7.001u {vdd})
 Vclk   L_CLK  0  dc {vdd}
 xdrive L_DEC L_WR L_RST L_SH L_SEL L_FR L_SHS L_SHR L_CLK
-+      DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 model_drive
++      DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 IB_IDLE model_drive
 
 * Sink on, preamp off
 Vens   L_ENS  0  dc 0
@@ -42,6 +42,9 @@ Vena   L_ENA  0  dc {vdd}
 Rena   L_ENA  I_ENA  1k
 xena   I_ENA  0 0 VDDD VDDD EN_AMP  sky130_fd_sc_hd__inv_1
 xbias  IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
+* The column's idle bias: select drivers' low rail and bus keeper
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
+xidle      IB_IDLE BUS 0 idle_bias
 Vthr   VTHR_SRC 0 dc 1
 Rthr   VTHR_SRC VTHR 1k
 

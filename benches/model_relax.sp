@@ -28,7 +28,7 @@ Vshs   L_SHS  0  pwl(0 0 {t_ramp} {vdd})
 Vshr   L_SHR  0  pwl(0 0 {t_ramp} {vdd})
 Vclk   L_CLK  0  pwl(0 0 {t_ramp} {vdd})
 xdrive L_DEC L_WR L_RST L_SH L_SEL L_FR L_SHS L_SHR L_CLK
-+      DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 model_drive
++      DEC WR RST_N_PIX SH_N SEL FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 IB_IDLE model_drive
 
 * Pixels from dark to bright on an idle bus
 xpd0 PD0 0 photodiode iph=0
@@ -54,6 +54,9 @@ Vena   L_ENA  0  pwl(0 0 {t_ramp} {vdd})
 Rena   L_ENA  I_ENA  1k
 xena   I_ENA  0 0 VDDD VDDD EN_AMP  sky130_fd_sc_hd__inv_1
 xbias  IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
+* The column's idle bias: select drivers' low rail and bus keeper
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
+xidle      IB_IDLE BUS 0 idle_bias
 Vthr   VTHR_SRC 0 pwl(0 0 {t_ramp} 1)
 Rthr   VTHR_SRC VTHR 1k
 xcore BUS VTHR CMP_CLK EN_AMP IB_AMP EN_SINK IB_SINK SHS SHS_N SHR SHR_N

@@ -41,40 +41,40 @@ Vshs   L_SHS  0  pwl(0 0 {t_ramp} {vdd})
 Vshr   L_SHR  0  pwl(0 0 {t_ramp} {vdd})
 Vclk   L_CLK  0  pulse({vdd} 0 40.5u 1n 1n 0.25u 1u)
 xdrive L_DEC L_WR L_RST L_SH L_SEL L_FR L_SHS L_SHR L_CLK
-+      DEC WR RST_N_PIX SH_N SEL_NONE FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 model_drive
++      DEC WR RST_N_PIX SH_N SEL_NONE FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 IB_IDLE model_drive
 
 * Each pixel's own select
 Vsel0  L_SEL0  0  pwl(0 0 {t_ramp} {vdd} 40u {vdd} 40.001u 0 40.75u 0 40.751u {vdd})
 Rsel0  L_SEL0  I_SEL0  1k
-xsel0  I_SEL0  0 0 VDDD VDDD SEL0 sky130_fd_sc_hd__inv_1
+xsel0  I_SEL0  IB_IDLE 0 VDDD VDDD SEL0 sky130_fd_sc_hd__inv_1
 Cw_sel0 SEL0 0 8f
 Vsel1  L_SEL1  0  pwl(0 0 {t_ramp} {vdd} 41u {vdd} 41.001u 0 41.75u 0 41.751u {vdd})
 Rsel1  L_SEL1  I_SEL1  1k
-xsel1  I_SEL1  0 0 VDDD VDDD SEL1 sky130_fd_sc_hd__inv_1
+xsel1  I_SEL1  IB_IDLE 0 VDDD VDDD SEL1 sky130_fd_sc_hd__inv_1
 Cw_sel1 SEL1 0 8f
 Vsel2  L_SEL2  0  pwl(0 0 {t_ramp} {vdd} 42u {vdd} 42.001u 0 42.75u 0 42.751u {vdd})
 Rsel2  L_SEL2  I_SEL2  1k
-xsel2  I_SEL2  0 0 VDDD VDDD SEL2 sky130_fd_sc_hd__inv_1
+xsel2  I_SEL2  IB_IDLE 0 VDDD VDDD SEL2 sky130_fd_sc_hd__inv_1
 Cw_sel2 SEL2 0 8f
 Vsel3  L_SEL3  0  pwl(0 0 {t_ramp} {vdd} 43u {vdd} 43.001u 0 43.75u 0 43.751u {vdd})
 Rsel3  L_SEL3  I_SEL3  1k
-xsel3  I_SEL3  0 0 VDDD VDDD SEL3 sky130_fd_sc_hd__inv_1
+xsel3  I_SEL3  IB_IDLE 0 VDDD VDDD SEL3 sky130_fd_sc_hd__inv_1
 Cw_sel3 SEL3 0 8f
 Vsel4  L_SEL4  0  pwl(0 0 {t_ramp} {vdd} 44u {vdd} 44.001u 0 44.75u 0 44.751u {vdd})
 Rsel4  L_SEL4  I_SEL4  1k
-xsel4  I_SEL4  0 0 VDDD VDDD SEL4 sky130_fd_sc_hd__inv_1
+xsel4  I_SEL4  IB_IDLE 0 VDDD VDDD SEL4 sky130_fd_sc_hd__inv_1
 Cw_sel4 SEL4 0 8f
 Vsel5  L_SEL5  0  pwl(0 0 {t_ramp} {vdd} 45u {vdd} 45.001u 0 45.75u 0 45.751u {vdd})
 Rsel5  L_SEL5  I_SEL5  1k
-xsel5  I_SEL5  0 0 VDDD VDDD SEL5 sky130_fd_sc_hd__inv_1
+xsel5  I_SEL5  IB_IDLE 0 VDDD VDDD SEL5 sky130_fd_sc_hd__inv_1
 Cw_sel5 SEL5 0 8f
 Vsel6  L_SEL6  0  pwl(0 0 {t_ramp} {vdd} 46u {vdd} 46.001u 0 46.75u 0 46.751u {vdd})
 Rsel6  L_SEL6  I_SEL6  1k
-xsel6  I_SEL6  0 0 VDDD VDDD SEL6 sky130_fd_sc_hd__inv_1
+xsel6  I_SEL6  IB_IDLE 0 VDDD VDDD SEL6 sky130_fd_sc_hd__inv_1
 Cw_sel6 SEL6 0 8f
 Vsel7  L_SEL7  0  pwl(0 0 {t_ramp} {vdd} 47u {vdd} 47.001u 0 47.75u 0 47.751u {vdd})
 Rsel7  L_SEL7  I_SEL7  1k
-xsel7  I_SEL7  0 0 VDDD VDDD SEL7 sky130_fd_sc_hd__inv_1
+xsel7  I_SEL7  IB_IDLE 0 VDDD VDDD SEL7 sky130_fd_sc_hd__inv_1
 Cw_sel7 SEL7 0 8f
 
 * Sink and preamp on 9 us ahead of the first slot
@@ -85,6 +85,9 @@ Vena   L_ENA  0  pwl(0 0 {t_ramp} {vdd} 31u {vdd} 31.001u 0)
 Rena   L_ENA  I_ENA  1k
 xena   I_ENA  0 0 VDDD VDDD EN_AMP  sky130_fd_sc_hd__inv_1
 xbias  IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
+* The column's idle bias: select drivers' low rail and bus keeper
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
+xidle      IB_IDLE BUS 0 idle_bias
 
 * Threshold from the replica, as the column bench makes it
 xbias_rep IB_REP NC_REP  VDDR 0 bench_bias iref=1.5u

@@ -3,9 +3,10 @@
 * ============================================================================
 
 * Each control comes from a source through 1 kOhm into a kit buffer, as the
-* column's drivers do; the complements come from kit inverters.
+* column's drivers do; the complements come from kit inverters. The select
+* driver pulls low to the idle bias's rail SEL_LO, as in the column.
 .subckt pixel_drive DEC_S WR_S RST_S SH_S SEL_S FR_S SHS_S SHR_S EN_S
-+ DEC WR RST_N SH_N SEL FR_N SHS SHS_N SHR SHR_N EN VDD VSS
++ DEC WR RST_N SH_N SEL FR_N SHS SHS_N SHR SHR_N EN VDD VSS SEL_LO
 Rdec  DEC_S  DEC_I  1k
 Rwr   WR_S   WR_I   1k
 Rrst  RST_S  RST_I  1k
@@ -19,7 +20,7 @@ xdec  DEC_I  VSS VSS VDD VDD DEC    sky130_fd_sc_hd__buf_1
 xwr   WR_I   VSS VSS VDD VDD WR     sky130_fd_sc_hd__buf_1
 xrst  RST_I  VSS VSS VDD VDD RST_N  sky130_fd_sc_hd__buf_1
 xsh   SH_I   VSS VSS VDD VDD SH_N   sky130_fd_sc_hd__buf_1
-xsel  SEL_I  VSS VSS VDD VDD SEL    sky130_fd_sc_hd__buf_1
+xsel  SEL_I  SEL_LO VSS VDD VDD SEL sky130_fd_sc_hd__buf_1
 xfr   FR_I   VSS VSS VDD VDD FR_N   sky130_fd_sc_hd__buf_1
 xshs  SHS_I  VSS VSS VDD VDD SHS    sky130_fd_sc_hd__buf_1
 xshsn SHS_I  VSS VSS VDD VDD SHS_N  sky130_fd_sc_hd__inv_1

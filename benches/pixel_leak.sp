@@ -31,18 +31,18 @@ xout out diode vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 
 * Bus: the sink, off during integration as between windows, and on for the FD
 * hold, where a second pixel drives the bus as in readout. Between windows the
-* bus floats from the sink's floor, where each window leaves it: 10 Mohm to
-* 0.15 V stands for that.
+* column's idle bias holds the bus: its keeper and the select drivers' low
+* rail, from the always-on 10 nA idle reference.
 xmirror ibias vdda bench_mirror ibias={ibias}
 xsink bus ibias en vdda vss sink
 ven en_s 0 pwl(0 0 100u 0 '100u+tr' {vdd})
 ren en_s en {rs}
-rbusrest bus busrest 10meg
-vbusrest busrest 0 0.15
+xmirror_idle ib_idle vdda bench_mirror ibias=25n
+xidle ib_idle bus vss idle_bias
 xother pdother bus vss sel_other vss vdda vdda vss vdda vss pixel
 vother vdda pdother_s {0.3}
 rother pdother_s pdother 10k
-vsel_other sel_other_s 0 pwl(0 0 100u 0 '100u+tr' {vdd})
+bsel_other sel_other_s 0 v = v(ib_idle) + (v(vdda) - v(ib_idle))*min(max((time - 100u)/tr, 0), 1)
 rsel_other sel_other_s sel_other {rs}
 
 * light: 100 pA to mid-range, then two bright pulses
@@ -64,8 +64,7 @@ xpixdc pdhold bus2 vss vss vdda2 vdda2 vdda2 vss vdda2 vss pixel
 xsink2 bus2 vdda2 vss vdda2 vss sink
 
 * controls, each through its source resistance
-vsel sel_s 0 0
-rsel sel_s sel {rs}
+rsel ib_idle sel {rs}
 vfr fr_s 0 pwl(0 0 1u {vdd} 141u {vdd} '141u+tr' 0 141.25u 0 '141.25u+tr' {vdd})
 rfr fr_s fr_n {rs}
 vsh sh_s 0 pwl(0 0 103u 0 '103u+tr' {vdd})

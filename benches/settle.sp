@@ -17,6 +17,11 @@ Vdda  VDDA  0  pwl(0 0 {t_ramp} {vdd})
 Vib   VIB   0  pwl(0 0 {t_ramp} {vdd})
 xbias IB_SINK IB_AMP VIB 0 bench_bias iref=1.5u
 
+* Idle bias as in the column: the always-on reference, the select drivers'
+* low rail and the bus keeper
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
+xidle      IB_IDLE BUS 0 idle_bias
+
 * Threshold through its source resistance
 Vthr  VTHR_SRC  0  pwl(0 0 {t_ramp} {vdd-1.05})
 Rthr  VTHR_SRC  VTHR  1k
@@ -32,9 +37,9 @@ Vsel1 SEL1_S 0  pwl(0 0 {t_down} 0 {t_down+1n} {vdd} {t_up} {vdd} {t_up+1n} 0)
 Vshs  SHS_S  0  pwl(0 0 15u 0 15.001u {vdd})
 Ven   EN_S   0  pwl(0 0 5u 0 5.001u {vdd})
 xdrive DEC_S WR_S RST_S SH_S SEL0_S VDDA SHS_S 0 EN_S
-+ DEC WR RST_N SH_N SEL0 FR_N SHS SHS_N SHR SHR_N EN VDDA 0 pixel_drive
++ DEC WR RST_N SH_N SEL0 FR_N SHS SHS_N SHR SHR_N EN VDDA 0 IB_IDLE pixel_drive
 Rsel1 SEL1_S SEL1_I 1k
-xsel1 SEL1_I 0 0 VDDA VDDA SEL1 sky130_fd_sc_hd__buf_1
+xsel1 SEL1_I IB_IDLE 0 VDDA VDDA SEL1 sky130_fd_sc_hd__buf_1
 
 * Comparator idle through readout: preamplifier off, clock low
 Rena  0  ENA_I  1k
@@ -47,12 +52,12 @@ xpd0   PD0 0 photodiode iph=0
 xpd1   PD1 0 photodiode iph=2n
 xpix0  PD0 BUS DEC SEL0 WR FR_N RST_N SH_N VDDA 0 pixel
 xpix1  PD1 BUS DEC SEL1 WR FR_N RST_N SH_N VDDA 0 pixel
-xpix2  PD2 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
-xpix3  PD3 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
-xpix4  PD4 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
-xpix5  PD5 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
-xpix6  PD6 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
-xpix7  PD7 BUS DEC 0 WR FR_N RST_N SH_N VDDA 0 pixel
+xpix2  PD2 BUS DEC IB_IDLE WR FR_N RST_N SH_N VDDA 0 pixel
+xpix3  PD3 BUS DEC IB_IDLE WR FR_N RST_N SH_N VDDA 0 pixel
+xpix4  PD4 BUS DEC IB_IDLE WR FR_N RST_N SH_N VDDA 0 pixel
+xpix5  PD5 BUS DEC IB_IDLE WR FR_N RST_N SH_N VDDA 0 pixel
+xpix6  PD6 BUS DEC IB_IDLE WR FR_N RST_N SH_N VDDA 0 pixel
+xpix7  PD7 BUS DEC IB_IDLE WR FR_N RST_N SH_N VDDA 0 pixel
 Cw_bus BUS 0 20f
 
 * The core as one cell

@@ -13,6 +13,11 @@ Vdda   VDDA  0  pwl(0 0 {t_ramp} {vdd})
 Vib    VIB   0  pwl(0 0 {t_ramp} {vdd})
 xbias  IB_SINK IB_AMP VIB 0 bench_bias iref=1.5u
 
+* Idle bias as in the column: the always-on reference, the select drivers'
+* low rail and the bus keeper
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
+xidle      IB_IDLE BUS 0 idle_bias
+
 * Controls through kit buffers: pixel selected and sink awake first, then
 * store set, reset, release at 5.2 us and integrate
 Vdec   DEC_S  0  pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
@@ -28,19 +33,19 @@ Rsink  EN_S   EN_I   1k
 xbdec  DEC_I  0 0 VDDA VDDA DEC    sky130_fd_sc_hd__buf_1
 xbwr   WR_I   0 0 VDDA VDDA WR     sky130_fd_sc_hd__buf_1
 xbrst  RST_I  0 0 VDDA VDDA RST_N  sky130_fd_sc_hd__buf_1
-xbsel  SEL_I  0 0 VDDA VDDA SEL    sky130_fd_sc_hd__buf_1
+xbsel  SEL_I  IB_IDLE 0 VDDA VDDA SEL sky130_fd_sc_hd__buf_1
 xben   EN_I   0 0 VDDA VDDA EN     sky130_fd_sc_hd__buf_1
 
 * Pixel under test, seven idle pixels on the same bus
 xpd0   PD0 0 photodiode iph=1n
 xpix0  PD0 BUS DEC SEL WR VDDA RST_N 0 VDDA 0 pixel
-xpix1  PD1 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix2  PD2 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix3  PD3 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix4  PD4 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix5  PD5 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix6  PD6 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
-xpix7  PD7 BUS 0 0 0 VDDA VDDA 0 VDDA 0 pixel
+xpix1  PD1 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix2  PD2 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix3  PD3 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix4  PD4 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix5  PD5 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix6  PD6 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
+xpix7  PD7 BUS 0 IB_IDLE 0 VDDA VDDA 0 VDDA 0 pixel
 Cw_bus BUS 0 20f
 
 * Comparator idle: preamplifier off, clock low

@@ -40,6 +40,8 @@ Rstart    START_SRC  START  1k
 * Bias currents; the replica's is the array's, not the column's
 xbias     IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
 xbias_rep IB_REP NC_REP  VDDR 0 bench_bias iref=1.5u
+* The idle reference is always on: every column keeps its idle followers biased
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=25n
 Vgate     VGATE_SRC  0  pwl(0 0 {t_ramp} {vdd-step})
 Rgate     VGATE_SRC  VGATE  10k
 xreplica  VTHR_REP VGATE IB_REP VDDR 0 threshold_replica
@@ -73,7 +75,7 @@ xpd6 PD6 0 photodiode iph={c_pixel*drop6/(strobe0+6u)}
 xpd7 PD7 0 photodiode iph={c_pixel*drop7/(strobe0+7u)}
 
 * Column
-xcol PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 CLK RST_N START IB_AMP IB_SINK VTHR
+xcol PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 CLK RST_N START IB_AMP IB_SINK IB_IDLE VTHR
 + VS VR EXP0 EXP1 EXP2 PIX0 PIX1 PIX2 VALID VDDA VDDD 0 column
 
 * Next stages: converter inputs and readout logic

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt column PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 CLK RST_N START
-+ IB_AMP IB_SINK VTHR VS VR EXP0 EXP1 EXP2 PIX0 PIX1 PIX2 VALID VDDA VDDD VSS
++ IB_AMP IB_SINK IB_IDLE VTHR VS VR EXP0 EXP1 EXP2 PIX0 PIX1 PIX2 VALID VDDA VDDD VSS
 
 * ----------------------------------------------------------------------------
 * Pixels
@@ -22,6 +22,12 @@ xpix7 PD7 BUS DEC SEL7 WR7 FR_N7 RST_N_PIX SH_N VDDA VSS pixel
 * ----------------------------------------------------------------------------
 xcore BUS VTHR CMP_CLK EN_AMP IB_AMP EN_SINK IB_SINK SHS SHS_N SHR SHR_N
 + CMP CMP_N VS VR VDDA VSS core
+
+* ----------------------------------------------------------------------------
+* Idle bias: the array's idle reference sets the select drivers' low level,
+* and a keeper holds the bus where every idle select carries a share of it
+* ----------------------------------------------------------------------------
+xidle IB_IDLE BUS VSS idle_bias
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated
@@ -102,15 +108,16 @@ adac [sel_d0 sel_d1 sel_d2 sel_d3 sel_d4 sel_d5 sel_d6 sel_d7
 * Drivers, kit cells on VDDD
 * Inverters, not buffers: half the transistors in a run that evaluates every
 * device at every time point. The logic hands each driver its complement.
+* The select drivers pull low to the idle bias's rail, not to VSS.
 * ----------------------------------------------------------------------------
-xd_sel0 L_SEL0 VSS VSS VDDD VDDD SEL0 sky130_fd_sc_hd__inv_1
-xd_sel1 L_SEL1 VSS VSS VDDD VDDD SEL1 sky130_fd_sc_hd__inv_1
-xd_sel2 L_SEL2 VSS VSS VDDD VDDD SEL2 sky130_fd_sc_hd__inv_1
-xd_sel3 L_SEL3 VSS VSS VDDD VDDD SEL3 sky130_fd_sc_hd__inv_1
-xd_sel4 L_SEL4 VSS VSS VDDD VDDD SEL4 sky130_fd_sc_hd__inv_1
-xd_sel5 L_SEL5 VSS VSS VDDD VDDD SEL5 sky130_fd_sc_hd__inv_1
-xd_sel6 L_SEL6 VSS VSS VDDD VDDD SEL6 sky130_fd_sc_hd__inv_1
-xd_sel7 L_SEL7 VSS VSS VDDD VDDD SEL7 sky130_fd_sc_hd__inv_1
+xd_sel0 L_SEL0 IB_IDLE VSS VDDD VDDD SEL0 sky130_fd_sc_hd__inv_1
+xd_sel1 L_SEL1 IB_IDLE VSS VDDD VDDD SEL1 sky130_fd_sc_hd__inv_1
+xd_sel2 L_SEL2 IB_IDLE VSS VDDD VDDD SEL2 sky130_fd_sc_hd__inv_1
+xd_sel3 L_SEL3 IB_IDLE VSS VDDD VDDD SEL3 sky130_fd_sc_hd__inv_1
+xd_sel4 L_SEL4 IB_IDLE VSS VDDD VDDD SEL4 sky130_fd_sc_hd__inv_1
+xd_sel5 L_SEL5 IB_IDLE VSS VDDD VDDD SEL5 sky130_fd_sc_hd__inv_1
+xd_sel6 L_SEL6 IB_IDLE VSS VDDD VDDD SEL6 sky130_fd_sc_hd__inv_1
+xd_sel7 L_SEL7 IB_IDLE VSS VDDD VDDD SEL7 sky130_fd_sc_hd__inv_1
 xd_wr0 L_WR0 VSS VSS VDDD VDDD WR0 sky130_fd_sc_hd__inv_1
 xd_wr1 L_WR1 VSS VSS VDDD VDDD WR1 sky130_fd_sc_hd__inv_1
 xd_wr2 L_WR2 VSS VSS VDDD VDDD WR2 sky130_fd_sc_hd__inv_1
