@@ -35,7 +35,20 @@ module column_ctrl #(
   output logic             valid
 );
 
-  localparam int PREAMBLE     = 5;
+  // Frame start, in cycles from the frame's first: every store set, a
+  // reset-level read of every pixel at once, then the release. The read
+  // leaves each follower's source at the bus level with FD held at VDDA,
+  // so every frame releases from the same state of that node, whatever the
+  // supply ramp or the last readout left there.
+  localparam int STORE_SET_FROM     = 1;   // DEC over 1..3, WR over 2
+  localparam int PRESET_SINK_FROM   = 4;   // sink on a cycle ahead of SEL
+  localparam int PRESET_READ_FROM   = 5;
+  localparam int PRESET_READ_CYCLES = 4;   // SEL falls as cycle 9 begins
+  localparam int PRESET_READ_END    = PRESET_READ_FROM + PRESET_READ_CYCLES;
+  // 20 us from any read to the release, where the read history budget
+  // starts, and one cycle over it
+  localparam int READ_TO_RELEASE    = 80;
+  localparam int PREAMBLE     = PRESET_READ_END + READ_TO_RELEASE + 1;
   localparam int RELEASE      = PREAMBLE;
   localparam int TRANSFER     = PREAMBLE + T_CYCLES;
   localparam int WINDOW_LAST  = 4 * N_PIX + 4;
@@ -137,16 +150,23 @@ module column_ctrl #(
       rst_n_pix_d = (next_cycle > FRAME_W'(RELEASE)) &&
                     (next_cycle <= FRAME_W'(TRANSFER));
 
-      // Frame start: set every store, then the release
-      if (next_cycle >= FRAME_W'(RELEASE - 4) &&
-          next_cycle <= FRAME_W'(RELEASE - 2)) begin
+      // Frame start: set every store, read every pixel at its reset
+      // level, then the release
+      if (next_cycle >= FRAME_W'(STORE_SET_FROM) &&
+          next_cycle <= FRAME_W'(STORE_SET_FROM + 2)) begin
         dec_high = 1'b1;
         dec_low  = 1'b1;
       end
-      if (next_cycle == FRAME_W'(RELEASE - 3)) begin
+      if (next_cycle == FRAME_W'(STORE_SET_FROM + 1)) begin
         wr_high = '1;
         wr_low  = '1;
       end
+      if (next_cycle >= FRAME_W'(PRESET_SINK_FROM) &&
+          next_cycle < FRAME_W'(PRESET_READ_END))
+        en_sink_d = 1'b1;
+      if (next_cycle >= FRAME_W'(PRESET_READ_FROM) &&
+          next_cycle < FRAME_W'(PRESET_READ_END))
+        sel_d = '1;
       if (next_cycle == FRAME_W'(RELEASE))
         wr_high = '1;
 

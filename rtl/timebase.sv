@@ -12,7 +12,7 @@ module timebase #(
   parameter int N_PIX    = 8,
   parameter int N_WDR    = 4,
   parameter int T_CYCLES = 2560,
-  parameter int PREAMBLE = 5,
+  parameter int PREAMBLE = 90,
   parameter int SKIP_CYCLES = 0,     // short benches only: 0 in the product
   localparam int WINDOW_LAST = 4 * N_PIX + 4,                   // checkpoint cycle
   localparam int READOUT_LAST = 16 * N_PIX + 3,
