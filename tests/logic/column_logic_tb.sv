@@ -3,8 +3,10 @@
 // ============================================================================
 //
 // The reference is the architecture's table "Timing", with the slot's edges
-// where the design review moved them (review of the plan, findings 3 and 2.1)
-// and the readout 1 us after the transfer (finding 2.3). The exponents are
+// where the design review moved them (review of the plan, findings 3 and 2.1),
+// the readout 1 us after the transfer (finding 2.3) and the frame start of
+// the architecture's step 5: every store set, every pixel read at its reset
+// level, and the release at least 20 us after any read. The exponents are
 // the reference's own count of the model's decisions, never the logic's.
 
 `timescale 1ns / 1ps
@@ -25,11 +27,20 @@ module column_logic_tb;
   localparam int  READ      = 16;                     // 4 us a pixel
   localparam int  FRAME_END = READ_FROM + N_PIX * READ;
 
+  // Frame start, from its first cycle to the release: stores set, then a
+  // reset-level read of every pixel at once
+  localparam int  PREAMBLE       = 90;
+  localparam int  SET_FROM       = 1 - PREAMBLE;      // DEC over 3 cycles, WR the middle one
+  localparam int  SINK_FROM      = 4 - PREAMBLE;
+  localparam int  READ_ALL_FROM  = 5 - PREAMBLE;
+  localparam int  READ_ALL_END   = 9 - PREAMBLE;      // SEL falls as this cycle begins
+  localparam int  QUIET          = 80;                // 20 us from any SEL's fall to a release
+
   // Bench stimulus
   localparam real RELEASE_RESET_NS = 1_010.0;
   localparam real START_NS         = 2_010.0;
   localparam real STOP_NS          = 1_000_000.0;     // inside the second frame
-  localparam real END_NS           = 1_365_000.0;
+  localparam real END_NS           = 1_400_000.0;
   localparam int  MOST_SAMPLES     = 16384;
 
   // Recorded bits, low to high
@@ -156,6 +167,7 @@ module column_logic_tb;
   logic [2:0]        seen_pix  [MOST_SAMPLES];
   logic              seen_cmp  [MOST_SAMPLES];
   logic              seen_high [MOST_SAMPLES];   // first half of a cycle
+  logic [N_PIX-1:0]  seen_store [MOST_SAMPLES];  // the model's pixel stores
   int                samples = 0;
   int                started_at = -1;
 
@@ -168,6 +180,7 @@ module column_logic_tb;
       seen_pix[samples]  = pix;
       seen_cmp[samples]  = cmp;
       seen_high[samples] = clk;
+      seen_store[samples] = dut.store;
       if (start && started_at < 0) started_at = samples;
       samples++;
     end
@@ -220,8 +233,8 @@ module column_logic_tb;
     end
   endtask
 
-  // One frame from the set before its release to its last read (or, for
-  // the last frame, to the end of the run)
+  // One frame from its first cycle to its last read (or, for the last
+  // frame, to the end of the run)
   task automatic check_frame(input int frame, input int release_at, input bit last);
     logic [N_BITS-1:0] want, care, got;
     int                n_end, s, k, c, slot, step, p, read_checked [N_PIX];
@@ -234,9 +247,13 @@ module column_logic_tb;
     end
     for (int b = 0; b < N_BITS; b++) open_from[b] = -1_000_000;
 
-    for (int n = -4; n < n_end; n++)
+    for (int n = -PREAMBLE; n < n_end; n++)
       for (int half = 0; half < 2; half++) begin
         s = release_at + 2 * n + half;
+        if (s < 0) begin
+          fail(frame, "the run began after the frame's first cycle");
+          return;
+        end
         if (s >= samples) begin
           fail(frame, $sformatf("the run ended %.3f us after the release", us(2 * n + half)));
           return;
@@ -246,18 +263,21 @@ module column_logic_tb;
         care = '1;
         want[FR_N +: N_PIX] = '1;
 
-        // Resets: frame start (at least 500 ns before the release), each
-        // checkpoint over [t_k - 250 ns, t_k + 250 ns], and from T + 250 ns on
-        want[RST_N_PIX] = !((n >= -2 && n <= 0) || n > T);
-        if (n < -2) care[RST_N_PIX] = 1'b0;
+        // Resets: the whole frame start, each checkpoint over
+        // [t_k - 250 ns, t_k + 250 ns], and from T + 250 ns on
+        want[RST_N_PIX] = !(n <= 0 || n > T);
         for (k = 1; k <= N_WDR; k++)
           if (n == checkpoint(k) - 1 || n == checkpoint(k)) want[RST_N_PIX] = 1'b0;
         want[SH_N] = (n >= T);
 
-        // Stores set before the release and after the transfer: WR over one
+        // Stores set at the frame start and after the transfer: WR over one
         // cycle, DEC from a cycle before to a cycle after
-        if (n == -3 || n == T + 2) want[WR +: N_PIX] = '1;
-        if ((n >= -4 && n <= -2) || (n >= T + 1 && n <= T + 3)) want[DEC] = 1'b1;
+        if (n == SET_FROM + 1 || n == T + 2) want[WR +: N_PIX] = '1;
+        if ((n >= SET_FROM && n <= SET_FROM + 2) || (n >= T + 1 && n <= T + 3)) want[DEC] = 1'b1;
+
+        // Reset-level read of every pixel, the sink on a cycle ahead
+        if (n >= SINK_FROM && n < READ_ALL_END) want[EN_SINK] = 1'b1;
+        if (n >= READ_ALL_FROM && n < READ_ALL_END) want[SEL +: N_PIX] = '1;
 
         // Stores cleared at the release and at each checkpoint
         if (half == 0 && n == 0) want[WR +: N_PIX] = '1;
@@ -351,6 +371,46 @@ module column_logic_tb;
     end
   endtask
 
+  // The reset-level read of the frame start, apart from the reference: each
+  // pixel selected with its store set and RST_N low, the sink enabled
+  task automatic check_reset_read(input int frame, input int release_at);
+    int s, wrong [N_PIX];
+    for (int i = 0; i < N_PIX; i++) wrong[i] = 0;
+    for (int n = READ_ALL_FROM; n < READ_ALL_END; n++)
+      for (int half = 0; half < 2; half++) begin
+        s = release_at + 2 * n + half;
+        if (s < 0 || s >= samples) begin
+          fail(frame, "the reset-level read lies outside the run");
+          return;
+        end
+        for (int i = 0; i < N_PIX; i++)
+          if (seen[s][SEL + i] !== 1'b1 || seen_store[s][i] !== 1'b1 ||
+              seen[s][RST_N_PIX] !== 1'b0 || seen[s][EN_SINK] !== 1'b1)
+            wrong[i]++;
+      end
+    for (int i = 0; i < N_PIX; i++)
+      if (wrong[i] > 0)
+        fail(frame, $sformatf("pixel %0d: %0d half cycles of the reset-level read without SEL, its store set, RST_N low or the sink",
+                              i, wrong[i]));
+  endtask
+
+  // The release at least QUIET cycles after the last fall of any SEL; an
+  // unknown SEL counts as selected
+  task automatic check_quiet(input int frame, input int release_at);
+    int last;
+    last = -1;
+    for (int s = release_at - 1; s >= 0 && last < 0; s--)
+      if (seen[s][SEL +: N_PIX] !== '0) last = s;
+    if (last < 0)
+      fail(frame, "no pixel was read before the release");
+    else if (release_at - (last + 1) < 2 * QUIET)
+      fail(frame, $sformatf("the release came %.3f us after a SEL fell, under %.3f us",
+                            us(release_at - (last + 1)), us(2 * QUIET)));
+    else
+      $display("frame %0d: released %.3f us after the last SEL fell", frame,
+               us(release_at - (last + 1)));
+  endtask
+
   // Release: every store cleared with RST_N and SH_N low, on a rising edge
   function automatic int find_release(input int from);
     for (int s = (from < 0 ? 0 : from); s < samples; s++)
@@ -373,6 +433,8 @@ module column_logic_tb;
       $display("frame %0d: released %.3f us after start", frame,
                us(release_at - started_at));
       check_frame(frame, release_at, frame == FRAMES);
+      check_reset_read(frame, release_at);
+      check_quiet(frame, release_at);
       from = release_at + 2 * FRAME_END;
     end
     $display("failures = %0d", failures);

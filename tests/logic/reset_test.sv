@@ -21,10 +21,14 @@ module reset_test;
   localparam int SYNC_DEPTH = 2;
   localparam int SETTLE     = SYNC_DEPTH + 2;
 
-  // A whole frame: 1.25 us of preamble, T = 640 us and 33 us of readout,
-  // with margin, started 10 cycles after the release
+  // A whole frame: 22.5 us of frame start, T = 640 us and 33 us of readout,
+  // with margin, started 10 cycles after the release; its own release comes
+  // within 25 us of START
   localparam int START_AFTER = 10;
-  localparam int SPAN        = 2800;
+  localparam int SPAN        = 2900;
+  localparam real RELEASE_WITHIN_NS = 25_000.0;
+  // From the end of a span to the next frame's second window
+  localparam int TO_WINDOW_2 = 1875;
 
   logic             clk, rst_n, start, cmp;
   logic [N_PIX-1:0] sel, wr, fr_n;
@@ -101,8 +105,8 @@ module reset_test;
 
   // An x-optimistic branch can leave the logic idle with known outputs (a
   // frame counter without reset starts its first frame only once it wraps),
-  // so a span with no unknown output whose frame did not start within 10 us
-  // of START has judged nothing, and fails
+  // so a span with no unknown output whose frame did not release within
+  // RELEASE_WITHIN_NS of START has judged nothing, and fails
   task automatic release_and_run(input int span);
     released = 0.0;
     #(HALF_NS * 4);
@@ -118,8 +122,9 @@ module reset_test;
     started = $realtime;
     repeat (SPAN) @(posedge clk);
     judging = 1'b0;
-    if (ever_unknown == '0 && (released == 0.0 || released - started > 10_000.0))
-      $fatal(1, "reset_test: no frame started within 10 us of START after release %0d", span);
+    if (ever_unknown == '0 && (released == 0.0 || released - started > RELEASE_WITHIN_NS))
+      $fatal(1, "reset_test: no frame released within %.0f us of START after release %0d",
+             RELEASE_WITHIN_NS / 1000.0, span);
   endtask
 
   initial begin
@@ -134,7 +139,10 @@ module reset_test;
 
     // Reset inside the next frame's second window, inputs unknown while it
     // is held
-    repeat (1800) @(posedge clk);
+    repeat (TO_WINDOW_2) @(posedge clk);
+    if (!dut.u_timebase.window || dut.u_timebase.k != 2)
+      $fatal(1, "reset_test: the second reset came at frame cycle %0d, outside window 2",
+             dut.u_timebase.cycle);
     #10 rst_n = 1'b0;
     #20;
     clock_on = 1'b0;
