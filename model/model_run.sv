@@ -12,6 +12,9 @@ module model_run;
   localparam real HALF_PERIOD = 125.0;
   localparam real RESET_UNTIL = 3000.0;
   localparam real START_AT    = 4100.0;
+  // A frame of 2782 cycles (695.5 us) from its first cycle to its last
+  // read, with margin
+  localparam real READ_BY     = 725_000.0;
 
   logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0;
   logic [N_PIX-1:0] sel, wr, fr_n;
@@ -39,7 +42,7 @@ module model_run;
     end
     #(RESET_UNTIL) rst_n = 1'b1;
     #(START_AT - RESET_UNTIL) start = 1'b1;
-    #(700_000.0);
+    #(READ_BY);
     $fatal(1, "model_run: %0d of %0d pixels read by %0t", reads, N_PIX, $realtime);
   end
 
