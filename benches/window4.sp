@@ -10,15 +10,18 @@
 .include $ROOT/spice/core.sp
 
 * The frame's release stands for checkpoint 3's and every pixel starts with
-* exponent 3, so window 4 follows 32 us after it. ngspice keeps a model's
-* first definition, so this one must come ahead of the column's.
+* exponent 3, so window 4 follows 32 us after it. The frame start (stores
+* set, a reset-level read, 22.5 us in all) runs before the release. ngspice
+* keeps a model's first definition, so this one must come ahead of the
+* column's.
 .model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_window4.vvp"] delay=55n
 .include $ROOT/spice/column.sp
 
 .param t_ramp   = 2u
 .param t_reset  = 3u
 .param t_start  = 4.1u
-.param t_stop   = 48u
+* Checkpoint 4's reset pulse ends near 67.56 us, and its checks 1.2 us later
+.param t_stop   = 69.25u
 .param step     = 0.12
 
 * Supplies from a ramp
