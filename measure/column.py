@@ -1,5 +1,5 @@
 # ============================================================================
-# column.py           function, rebuild and power of one column run
+# column.py           function, rebuild and power of a column run
 # ============================================================================
 
 import re
@@ -21,6 +21,12 @@ RELEASE_SETTLE = 50e-9
 SELECT_SETTLE = 150e-9
 DEC_SETUP = 20e-9
 WINDOW_BEFORE = 9.25e-6
+READOUT_TAIL = 500e-9
+READOUT_SPAN = 33e-6
+
+# The bench runs two frames back to back and judges the second: the first
+# starts from the supply ramp, which the product never repeats
+FRAMES = 2
 
 
 class ColumnError(ValueError):
@@ -73,17 +79,25 @@ def reset_pulses(signals, vdd, start_after):
 
 
 def clear_pulses(signals, half):
-    """A finder of the last store clear (WR0 high) within a reset pulse."""
+    """A finder of the last store clear (WR0 high, DEC low ahead of it)
+    within a reset pulse. A frame's start also sets every store inside its
+    pulse, so a write with DEC high is never taken for the clear."""
+    time = signals.time
     wr0 = signals.get("v(xcol.wr0)")
-    wr0_rises = crossings(signals.time, wr0, half, "rise")
-    wr0_falls = crossings(signals.time, wr0, half, "fall")
+    dec = signals.get("v(xcol.dec)")
+    wr0_rises = crossings(time, wr0, half, "rise")
+    wr0_falls = crossings(time, wr0, half, "fall")
+    clears = np.array([rise for rise in wr0_rises
+                       if rise - DEC_SETUP >= time[0] and value_at(time, dec, rise - DEC_SETUP) < half])
 
     def clear_pulse(start, end):
-        rises = wr0_rises[(wr0_rises > start) & (wr0_rises < end)]
-        falls = wr0_falls[(wr0_falls > start) & (wr0_falls < end + 50e-9)]
-        if not len(rises) or not len(falls):
+        rises = clears[(clears > start) & (clears < end)]
+        if not len(rises):
             return None
-        return float(rises[-1]), float(falls[-1])
+        falls = wr0_falls[(wr0_falls > rises[-1]) & (wr0_falls < end + 50e-9)]
+        if not len(falls):
+            return None
+        return float(rises[-1]), float(falls[0])
 
     return clear_pulse
 
@@ -100,10 +114,77 @@ def frame_release(signals, vdd, start_after):
     return low, clear_pulse, first[1]
 
 
-def analyse(vectors, currents, start_after=0.0):
-    signals = Signals(vectors)
+def frame_timing(signals, vdd, start_after, frames):
+    """Release, transfer and checkpoint pulses of each frame, in order.
+
+    The first frame opens with the first reset pulse after start-up; each
+    later one with the pulse that begins after the previous transfer, which
+    holds that frame's readout and its own start. A frame's release is the
+    last store clear within its opening pulse.
+    """
     time = signals.time
+    low, clear_pulse, release = frame_release(signals, vdd, start_after)
+    closes = crossings(time, signals.get("v(xcol.sh_n)"), vdd / 2, "rise")
+    timing = []
+    opening = 0
+    for number in range(1, frames + 1):
+        if number > 1:
+            later = [index for index, (start, _) in enumerate(low) if start > timing[-1]["transfer"]]
+            if not later:
+                raise ColumnError(f"the run ends before frame {number}'s release: "
+                                  f"{len(timing)} of {frames} frames")
+            opening = later[0]
+            pulse = clear_pulse(*low[opening])
+            if pulse is None:
+                raise ColumnError(f"frame {number}'s start has no clear pulse")
+            release = pulse[1]
+        shutter = closes[closes > release]
+        if not len(shutter):
+            raise ColumnError(f"frame {number}'s shutter never closes")
+        transfer = float(shutter[0])
+        checkpoints = []
+        for start, end in low[opening + 1:]:
+            if start >= transfer:
+                break
+            checkpoints.append((start, end, clear_pulse(start, end)))
+        timing.append({"release": release, "transfer": transfer, "checkpoints": checkpoints})
+    return timing
+
+
+def analyse(vectors, currents, start_after=0.0, frames=FRAMES):
+    """Every frame judged apart; faults over all of them, rebuild and power
+    of the last, which the figures call the judged frame."""
+    signals = Signals(vectors)
     vdd = float(signals.get("v(vdda)")[-1])
+    timing = frame_timing(signals, vdd, start_after, frames)
+    reports = []
+    span_start = start_after
+    for number, frame in enumerate(timing):
+        following = timing[number + 1]["release"] if number + 1 < len(timing) else float(signals.time[-1])
+        reports.append(analyse_frame(signals, currents, vdd, frame, span_start, following))
+        span_start = reports[-1]["end"]
+    judged = reports[-1]
+    faults = {kind: sum(report["faults"][kind] for report in reports) for kind in judged["faults"]}
+    return {
+        "frames": reports,
+        "faults": faults,
+        "function_faults": sum(faults.values()),
+        "rebuild_err_pct": judged["rebuild_err_pct"],
+        "power_uw": judged["power_uw"],
+        "pixels": judged["pixels"],
+        "release0": judged["release0"],
+        "transfer": judged["transfer"],
+    }
+
+
+def analyse_frame(signals, currents, vdd, frame, span_start, following):
+    """One frame from its release to the end of its readout.
+
+    Store writes count from span_start (the previous frame's end, or
+    start-up) to this frame's end; the readout is the VALID pulses between
+    the transfer and the next frame's release (following).
+    """
+    time = signals.time
     half = vdd / 2
     pixels = sorted(currents)
     report = {"faults": {}, "pixels": {}}
@@ -115,30 +196,25 @@ def analyse(vectors, currents, start_after=0.0):
     def high(name, instant):
         return at(name, instant) > half
 
-    # Frame timing from the pixel lines
-    low, clear_pulse, release0 = frame_release(signals, vdd, start_after)
-    shutter = crossings(time, signals.get("v(xcol.sh_n)"), half, "rise")
-    shutter = shutter[shutter > release0]
-    if not len(shutter):
-        raise ColumnError("the shutter never closes")
-    transfer = float(shutter[0])
-    checkpoints = []
-    for start, end in low[1:]:
-        if start >= transfer:
-            break
-        pulse = clear_pulse(start, end)
-        checkpoints.append((start, end, pulse))
+    # Frame timing from the pixel lines, and its end after the readout
+    release0, transfer = frame["release"], frame["transfer"]
+    checkpoints = frame["checkpoints"]
     report["release0"] = release0
     report["transfer"] = transfer
     report["checkpoints"] = [start for start, _, _ in checkpoints]
     faults["checkpoint"] = sum(1 for _, _, pulse in checkpoints if pulse is None)
+    valid = [(start, end) for start, end in high_intervals(time, signals.get("v(valid)"), half)
+             if transfer < start < following]
+    frame_end = (max(end for _, end in valid) + READOUT_TAIL) if valid else transfer + READOUT_SPAN
+    frame_end = min(frame_end, float(time[-1]))
+    report["end"] = frame_end
 
     # Store writes
     store_faults = 0
     dec = signals.get("v(xcol.dec)")
     for pixel in pixels:
         for start, end in high_intervals(time, signals.get(f"v(xcol.wr{pixel})"), half):
-            if start < start_after or end + 30e-9 > time[-1]:
+            if start < span_start or start >= frame_end or end + 30e-9 > time[-1]:
                 continue
             # The value the logic set up before the write, not DEC while
             # eight latches pull on it
@@ -221,8 +297,6 @@ def analyse(vectors, currents, start_after=0.0):
     faults["unmarked"] = missed
 
     # Readout
-    valid = [(start, end) for start, end in high_intervals(time, signals.get("v(valid)"), half)
-             if start > transfer]
     readout = {}
     readout_faults = 0
     for start, end in valid:
@@ -266,33 +340,53 @@ def analyse(vectors, currents, start_after=0.0):
             report["pixels"][pixel]["value"] = value
             report["pixels"][pixel]["error_pct"] = 100.0 * (gain * value - currents[pixel]) / currents[pixel]
         report["rebuild_err_pct"] = error
-        end = max(entry["end"] for entry in readout.values()) + 500e-9
     else:
         report["rebuild_err_pct"] = None
-        end = transfer + 33e-6
 
     # Analogue power over the frame and its readout
     supply = -(signals.get("i(vdda)") + signals.get("i(vbias)"))
-    end = min(end, float(time[-1]))
-    report["power_uw"] = 1e6 * vdd * mean_over(time, supply, release0, end)
+    report["power_uw"] = 1e6 * vdd * mean_over(time, supply, release0, frame_end)
     return report
 
 
+
+
+def pixel_figures(pixels, prefix=""):
+    """One frame's pixel lines, each name led by prefix."""
+    lines = []
+    for pixel, entry in sorted(pixels.items()):
+        name = f"{prefix}pixel{pixel}"
+        lines.append(f"{name}_pedestal_mv = {1e3 * entry['pedestal']:.2f}")
+        lines.append(f"{name}_fd_swing_mv = {1e3 * entry['fd_swing']:.1f}")
+        if "man" in entry:
+            lines.append(f"{name}_exp = {entry['exp']}")
+            lines.append(f"{name}_man_mv = {1e3 * entry['man']:.2f}")
+        if "value" in entry:
+            lines.append(f"{name}_value_mv = {1e3 * entry['value']:.2f}")
+            lines.append(f"{name}_err_pct = {entry['error_pct']:.2f}")
+    return lines
+
+
 def figures(report):
-    """The bench's printed lines, name = number."""
+    """The bench's printed lines, name = number: faults over every frame;
+    the judged (last) frame's rebuild, power and pixels under plain names,
+    and each earlier frame's under its number."""
     lines = [f"function_faults = {report['function_faults']}"]
     for kind, count in report["faults"].items():
         lines.append(f"{kind}_faults = {count}")
-    if report["rebuild_err_pct"] is not None:
-        lines.append(f"rebuild_err_pct = {report['rebuild_err_pct']:.3f}")
-    lines.append(f"power_uw = {report['power_uw']:.4f}")
-    for pixel, entry in sorted(report["pixels"].items()):
-        lines.append(f"pixel{pixel}_pedestal_mv = {1e3 * entry['pedestal']:.2f}")
-        lines.append(f"pixel{pixel}_fd_swing_mv = {1e3 * entry['fd_swing']:.1f}")
-        if "man" in entry:
-            lines.append(f"pixel{pixel}_exp = {entry['exp']}")
-            lines.append(f"pixel{pixel}_man_mv = {1e3 * entry['man']:.2f}")
-        if "value" in entry:
-            lines.append(f"pixel{pixel}_value_mv = {1e3 * entry['value']:.2f}")
-            lines.append(f"pixel{pixel}_err_pct = {entry['error_pct']:.2f}")
+    frames = report["frames"]
+    for number, frame in enumerate(frames, 1):
+        lines.append(f"frame{number}_function_faults = {sum(frame['faults'].values())}")
+        lines.append(f"frame{number}_release_us = {1e6 * frame['release0']:.4f}")
+    judged = frames[-1]
+    if judged["rebuild_err_pct"] is not None:
+        lines.append(f"rebuild_err_pct = {judged['rebuild_err_pct']:.3f}")
+    lines.append(f"power_uw = {judged['power_uw']:.4f}")
+    for number, frame in enumerate(frames[:-1], 1):
+        if frame["rebuild_err_pct"] is not None:
+            lines.append(f"rebuild{number}_err_pct = {frame['rebuild_err_pct']:.3f}")
+        lines.append(f"power{number}_uw = {frame['power_uw']:.4f}")
+    lines += pixel_figures(judged["pixels"])
+    for number, frame in enumerate(frames[:-1], 1):
+        lines += pixel_figures(frame["pixels"], f"frame{number}_")
     return lines

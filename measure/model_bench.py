@@ -201,11 +201,12 @@ def main(arguments):
         if column[0].poll() is None and sys.exc_info()[0] is not None:
             column[0].kill()
 
-    # The transistor column
+    # The transistor column's second frame, which the column bench judges;
+    # the model runs one frame of its own
     finish_deck(column)
     report = analyse(read_raw(folder / "column.raw"), currents, START_AFTER)
     if report["rebuild_err_pct"] is None:
-        raise model.ModelError("the transistor column did not read every pixel")
+        raise model.ModelError("the transistor column did not read every pixel of its second frame")
     transistor_values = {pixel: entry["value"] for pixel, entry in report["pixels"].items()
                          if "value" in entry}
 
@@ -213,6 +214,7 @@ def main(arguments):
     print(f"model_err_pct = {worst:.3f}")
     print(f"model_worst_pixel = {pixel}")
     print(f"column_function_faults = {report['function_faults']}")
+    print(f"column_rebuild_err_pct = {report['rebuild_err_pct']:.3f}")
     for lit in sorted(errors):
         print(f"pixel{lit}_model_mv = {1e3 * model_values[lit]:.2f}")
         print(f"pixel{lit}_transistor_mv = {1e3 * transistor_values[lit]:.2f}")

@@ -5,6 +5,7 @@
 import pytest
 
 from measure import results_table as results
+from measure.column_table import TableError
 from measure.results_table import ResultsError
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -67,13 +68,17 @@ def test_markers_replaced_once():
 
 def test_pixel_lines_pair_currents():
     post = "pixel0_exp = 3\npixel0_man_mv = 214.5\npixel0_value_mv = 1166.6\npixel0_err_pct = -0.11\n" \
-           "pixel1_exp = 0\npixel1_man_mv = 68.7\n"
+           "pixel1_exp = 0\npixel1_man_mv = 68.7\n" \
+           "frame1_pixel0_exp = 3\nframe1_pixel0_man_mv = 216.5\nframe1_pixel0_value_mv = 1180.6\n" \
+           "frame1_pixel0_err_pct = 1.37\nframe1_pixel1_exp = 0\nframe1_pixel1_man_mv = 64.2\n"
     deck = "xpd0 PD0 0 photodiode iph=50p\nxpd1 PD1 0 photodiode iph=0\n"
     lines = results.pixel_lines(post, deck)
-    assert lines[0] == ["0", "50 pA", "3", "214.50", "1166.60", "-0.11"]
-    assert lines[1] == ["1", "dark", "0", "68.70", "", ""]
+    assert lines[0] == ["0", "50 pA", "3", "214.50", "1166.60", "-0.11", "1.37"]
+    assert lines[1] == ["1", "dark", "0", "68.70", "", "", ""]
     with pytest.raises(ResultsError):
         results.pixel_lines(post, deck + "xpd2 PD2 0 photodiode iph=1p\n")
+    with pytest.raises(TableError):
+        results.pixel_lines(post.split("frame1_")[0], deck)
 
 
 def test_command_rows_name_what_they_judge(tmp_path):
