@@ -120,7 +120,7 @@ signoff: all
 check: setup all test signoff
 
 COLUMN_RUN  := build/signoff/column.sim.column/spec/column/tt
-COLUMN_STOP := 684
+COLUMN_STOP := 1397
 
 # signoff sim exits non-zero while a row is missed; the table and each row's
 # state are printed all the same, and a run that wrote no figures still fails.
@@ -128,7 +128,7 @@ COLUMN_STOP := 684
 column: setup all
 	@mkdir -p build
 	@rm -f $(COLUMN_RUN)/run.log
-	@echo "column transient at typical: about six minutes on one core"
+	@echo "column transient at typical, two frames: about twelve minutes on one core"
 	@signoff sim signoff/column.toml column --corner tt > build/column_tt.log 2>&1 & \
 	  run=$$!; last=""; \
 	  while kill -0 $$run 2>/dev/null; do \

@@ -1,4 +1,4 @@
-* column bench: eight pixels over one frame and its readout
+* column bench: eight pixels over two frames back to back, the second judged
 * ============================================================================
 * column.sp           whole column transient at one corner
 * ============================================================================
@@ -78,8 +78,10 @@ Cvalid    VALID  0  5f
 * Each clock edge costs about 20 time points. reltol 1e-3 is recorded against
 * 1e-4 in the table of simulator tolerances. Device bypass stays off: it skips
 * the slow ramps of integrating pixels and relaxing followers.
+* START holds, so frames of 2782 cycles (695.5 us) run back to back from
+* about 4.75 us; the second frame's last read ends near 1395.8 us.
 .options reltol=1e-3 klu
-.tran 2n 684u 0 50n
+.tran 2n 1397u 0 50n
 
 .control
 set num_threads=1
