@@ -283,7 +283,10 @@ def test_second_frame_cut_in_its_readout_has_no_rebuild():
     assert not any(line.startswith("rebuild_err_pct") for line in figures(report))
 
 
-def test_second_frame_without_its_clear_fails():
+def test_frame_start_without_its_clear_fails():
+    # The store set inside the same reset pulse is no clear: DEC is high
+    with pytest.raises(ColumnError, match="frame start"):
+        analyse(two_frames(first={"cleared": False}), CURRENTS, 1e-6)
     with pytest.raises(ColumnError, match="frame 2's start"):
         analyse(two_frames(second={"cleared": False}), CURRENTS, 1e-6)
 
