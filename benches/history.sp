@@ -43,8 +43,8 @@ xreplica  VTHR_REP VGATE IB_REP VDDR 0 threshold_replica
 Rthr      VTHR_REP   VTHR   1k
 
 * Each bus has its column's idle bias and its own always-on reference
-xbias_idle   IB_IDLE   NC_IDLE   VIB 0 bench_bias iref=25n
-xbias_idle_q IB_IDLE_Q NC_IDLE_Q VIB 0 bench_bias iref=25n
+xbias_idle   IB_IDLE   NC_IDLE   VIB 0 bench_bias iref=10n
+xbias_idle_q IB_IDLE_Q NC_IDLE_Q VIB 0 bench_bias iref=10n
 xidle        IB_IDLE   BUS       0 idle_bias
 xidle_q      IB_IDLE_Q BUS_QUIET 0 idle_bias
 

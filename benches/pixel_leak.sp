@@ -37,12 +37,16 @@ xmirror ibias vdda bench_mirror ibias={ibias}
 xsink bus ibias en vdda vss sink
 ven en_s 0 pwl(0 0 100u 0 '100u+tr' {vdd})
 ren en_s en {rs}
-xmirror_idle ib_idle vdda bench_mirror ibias=25n
+xmirror_idle ib_idle vdda bench_mirror ibias=10n
 xidle ib_idle bus vss idle_bias
 xother pdother bus vss sel_other vss vdda vdda vss vdda vss pixel
 vother vdda pdother_s {0.3}
 rother pdother_s pdother 10k
-bsel_other sel_other_s 0 v = v(ib_idle) + (v(vdda) - v(ib_idle))*min(max((time - 100u)/tr, 0), 1)
+* The other pixel drives the bus from 100 us, except while the held pixel is
+* read at the start and the end of its hold
+.func ramp(t0) {min(max((time - t0)/tr, 0), 1)}
+.func reads() {ramp(104u) - ramp(105u) + ramp(136u) - ramp(137u)}
+bsel_other sel_other_s 0 v = v(ib_idle) + (v(vdda) - v(ib_idle))*(ramp(100u) - reads())
 rsel_other sel_other_s sel_other {rs}
 
 * light: 100 pA to mid-range, then two bright pulses
@@ -64,7 +68,8 @@ xpixdc pdhold bus2 vss vss vdda2 vdda2 vdda2 vss vdda2 vss pixel
 xsink2 bus2 vdda2 vss vdda2 vss sink
 
 * controls, each through its source resistance
-rsel ib_idle sel {rs}
+bsel sel_s 0 v = v(ib_idle) + (v(vdda) - v(ib_idle))*reads()
+rsel sel_s sel {rs}
 vfr fr_s 0 pwl(0 0 1u {vdd} 141u {vdd} '141u+tr' 0 141.25u 0 '141.25u+tr' {vdd})
 rfr fr_s fr_n {rs}
 vsh sh_s 0 pwl(0 0 103u 0 '103u+tr' {vdd})
@@ -130,11 +135,16 @@ meas tran fd_ped find v(xpix.fd) at=96.25u
 meas tran vdda_ped find v(vdda) at=96.25u
 let pedestal_mv = (fd_ped - vdda_ped)*1e3
 
-* FD hold with SH_N high and PD at reset
-meas tran fd_held0 find v(xpix.fd) at=105u
-meas tran fd_held1 find v(xpix.fd) at=137u
+* FD hold with SH_N high and PD at reset, as the readout reads it: the pixel
+* selected at the start and the end of the hold. Unselected, FD also moves
+* with its follower's source at a constant charge, which no read sees.
+meas tran fd_held0 find v(xpix.fd) at=104.9u
+meas tran fd_held1 find v(xpix.fd) at=136.9u
 let fd_drift_mv = (fd_held1 - fd_held0)*1e3
 let fd_below_mv = (vdda_v - fd_held0)*1e3
+meas tran fd_idle0 find v(xpix.fd) at=106u
+meas tran fd_idle1 find v(xpix.fd) at=135.9u
+let fd_idle_move_mv = (fd_idle1 - fd_idle0)*1e3
 
 * FD reset through FR_N at 141 us
 meas tran t_fr when v(fr_n)=half fall=1 from=140.9u to=141.1u
@@ -156,6 +166,6 @@ let store_write_faults = ones + zeros
 
 let pdfd_ff = c_pdfd*1e15
 print pdfd_ff swing_mv fd_below_mv leak_total_pa pd_dark_pa leak_devices_pa
-print leak_pdfd_pa fd_drift_mv reset_ns pedestal_mv fr_reset_ns store_write_faults
+print leak_pdfd_pa fd_drift_mv fd_idle_move_mv reset_ns pedestal_mv fr_reset_ns store_write_faults
 .endc
 .end

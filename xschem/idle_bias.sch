@@ -50,8 +50,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MK
 L=0.15
-W=2
-nf=1
+W=6.4
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X

@@ -230,9 +230,51 @@ follower's source once SEL is low. A clamped bus speeds the recovery at tt
 (0.01 mV, schematic core) through the idle select's leakage, but not at
 ss_cold (2.0 mV), and it lets idle pixels creep while a neighbour is read
 (1.3 mV at tt, 4.1 mV at ff_hot); a floating bus without the floor was worse
-on both counts (4.0 mV at tt). Open: a fix needs a defined idle current or a
-larger FD capacitance in the pixel, or a sequence in which every pixel is
-selected at the same instants.
+on both counts (4.0 mV at tt).
+
+Cause, as it bears on a reading: FD floats, so what a read sees is FD's
+charge, not the voltage it has while idle. A read selects the pixel and sets
+the follower's source from the follower's own current, so the source's idle
+state before the read drops out. It enters twice. At each release the charge
+left on PD and FD holds the gate's share at the source's voltage of that
+instant. At the transfer the shutter splits PD from FD at the source's
+voltage of that instant. Any source that has not settled at a release or at
+T carries its read history into the mantissa.
+
+The history bench was rebuilt for the attempts below. It measures each
+pixel against an undisturbed twin on a quiet bus: two pixels 20 us, 40 us
+and 327.5 us (as from window 1 to T) after their own read, two idle pixels
+20 us after eight reads of a neighbour and at the same T, and all four at
+the first window of a second frame, after a readout and the next frame's
+preamble. Three attempts, each with that bench at its worst corner and the
+column at tt:
+- The frame's preamble alone, in the logic: every pixel read at its reset
+  level and the release 20.25 us later, so that every frame starts alike.
+  No idle current: history as before (3.78 mV at ff_hot), and the column's
+  second frame rebuilds 2.53 % at tt (first frame 2.84 %) and 2.36 % at
+  ff_hot (5.65 %, where the 6.25 pA pixel was marked in window 1 of the
+  first frame only). Kept.
+- A fixed select low level (0.3 V from an ideal source) and an ideal 1 nA
+  bus keeper, in the bench alone: own reads within 0.11 mV at tt, ss_cold
+  and ff_hot, but the enabled sink holds the bus at its floor, below that
+  level, so at ff_hot every idle select conducted hundreds of nA and idle
+  FDs moved 13.4 mV within a window. The column was not run. Not kept.
+- The idle bias (xschem/idle_bias.sch): a diode-connected copy of the
+  select on an always-on reference sets the select drivers' low rail, and a
+  keeper mirrored from it holds the bus where the eight idle selects share
+  its current, so every idle follower has a defined current at every
+  corner. First sized 16/0.15 and 6.4/0.15 on 10 nA, 500 pA a follower:
+  own reads within 0.06 mV after 20 us at every corner (reltol 1e-4), but
+  with the 5-cycle preamble the column's second frame rebuilt 4.06 % at tt
+  (first 1.37 %). The readout stops every idle current, since the bus is
+  high, and the release came 1.25 us after it. At ff_hot the comparator
+  also held a 1 through slot 5 of window 1 in the first frame with the bus
+  44 mV above the threshold, which marked the 3.125 pA pixel; its cause was
+  not found, and it did not recur in the runs below. Resized to 1/0.15 and
+  2/0.15 on 25 nA, 5 to 6 nA a follower, so that a source settles within
+  the 250 ns between a checkpoint's reset and its release, and run with the
+  preamble above: history 0.23 mV at tt, 0.21 mV at ss_cold and 0.16 mV at
+  ff_hot (reltol 1e-5), COLUMN_AT_TT. Kept.
 
 ## Comparator bench measured nothing at ff with passives high
 At the crossing of ff, 1.98 V and 70 C with resistors and capacitors high,
@@ -322,3 +364,22 @@ threshold (93.75 mV against 93.7 mV before the smooth clock), so it now runs
 at 1e-3 like the column bench, recorded against 1e-4 in the table of
 simulator tolerances.
 
+
+## Floating nodes at reltol 1e-4 in the history bench
+With the idle bias in place, the history bench at reltol 1e-4 left every
+pixel on the tested bus 0.5 mV above its twin after the neighbour's eight
+reads, at tt, ss_cold and ff_hot alike, and the offset never decayed. The
+same run at reltol 1e-5 left 0.01 mV. FD is a node with no conductance, so
+the error of every step taken through a read stays on it. Fix: the history
+bench runs at reltol 1e-5, recorded against 1e-6 in the table of
+simulator tolerances.
+
+## FD hold drift read while unselected
+With the idle bias, pixel_leak at ff_hot read 4.7 to 11 mV of FD hold drift
+over 32 us against 1 mV allowed, with its leakage into PD and FD at
+-0.03 pA. The held pixel's follower loses its idle current while another
+pixel drives the bus, so its source relaxes upwards and FD follows at a
+constant charge. The readout reads FD through its own follower, which sees
+only the charge. Fix: the bench reads the held pixel, as the readout does, at
+the start and the end of the hold: 0.09 mV at ff_hot, while the unselected
+FD moved 11.2 mV (printed as fd_idle_move_mv).
