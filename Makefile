@@ -211,3 +211,31 @@ logic:
 
 flow:
 	sh flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Column runs with pixels just past an exponent step, outside CI
+# ----------------------------------------------------------------------------
+# A pixel just past a step has the smallest mantissa of its exponent, so an
+# offset weighs most on it. Each corner's deck is benches/column.sp with the
+# photocurrents of tests/cases/past_step.currents in place of its own.
+PAST_STEP_CORNERS := tt ff_hot
+
+.PHONY: past-step
+
+past-step: setup all
+	@mkdir -p build/cases
+	@for corner in $(PAST_STEP_CORNERS); do \
+	  deck=build/cases/past_step_$$corner.sp; cp benches/column.sp $$deck; \
+	  grep "^$$corner " tests/cases/past_step.currents | while read name pixel current; do \
+	    sed -i "s/^xpd$$pixel PD$$pixel 0 photodiode iph=.*/xpd$$pixel PD$$pixel 0 photodiode iph=$$current/" $$deck; \
+	    grep -q "^xpd$$pixel PD$$pixel 0 photodiode iph=$$current\$$" $$deck || { echo "pixel $$pixel not set in $$deck"; exit 1; }; \
+	  done || exit 1; \
+	done
+	@for corner in $(PAST_STEP_CORNERS); do \
+	  signoff sim tests/cases/past_step.toml past_step_$$corner --corner $$corner \
+	    > build/cases/past_step_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(PAST_STEP_CORNERS); do \
+	  echo "$$corner:"; \
+	  $(PYTHON) measure/column_table.py build/signoff/past_step.sim.past_step_$$corner/spec/past_step_$$corner/$$corner/post.log || exit 1; \
+	done

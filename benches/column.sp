@@ -35,7 +35,7 @@ Rstart    START_SRC  START  1k
 xbias     IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
 xbias_rep IB_REP NC_REP  VDDR 0 bench_bias iref=1.5u
 * The idle reference is always on: every column keeps its idle followers biased
-xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=10n
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=100n
 Vgate     VGATE_SRC  0  pwl(0 0 {t_ramp} {vdd-step})
 Rgate     VGATE_SRC  VGATE  10k
 xreplica  VTHR_REP VGATE IB_REP VDDR 0 threshold_replica
@@ -73,7 +73,7 @@ Cvalid    VALID  0  5f
 .save v(xcol.xpix4.q) v(xcol.xpix5.q) v(xcol.xpix6.q) v(xcol.xpix7.q)
 .save v(xcol.wr0) v(xcol.wr1) v(xcol.wr2) v(xcol.wr3)
 .save v(xcol.wr4) v(xcol.wr5) v(xcol.wr6) v(xcol.wr7)
-.save v(xcol.dec) v(xcol.rst_n_pix) v(xcol.sh_n) v(xcol.bus) v(vthr) v(xcol.cmp)
+.save v(xcol.dec) v(xcol.rst_n_pix) v(xcol.sh_n) v(xcol.bus) v(vthr) v(xcol.cmp) v(xcol.cmp_clk)
 .save v(vs) v(vr) v(exp0) v(exp1) v(exp2) v(pix0) v(pix1) v(pix2) v(valid)
 .save v(vdda) i(vdda) i(vbias) v(xcol.en_sink) v(xcol.en_amp)
 

@@ -43,8 +43,8 @@ xreplica  VTHR_REP VGATE IB_REP VDDR 0 threshold_replica
 Rthr      VTHR_REP   VTHR   1k
 
 * Each bus has its column's idle bias and its own always-on reference
-xbias_idle   IB_IDLE   NC_IDLE   VIB 0 bench_bias iref=10n
-xbias_idle_q IB_IDLE_Q NC_IDLE_Q VIB 0 bench_bias iref=10n
+xbias_idle   IB_IDLE   NC_IDLE   VIB 0 bench_bias iref=100n
+xbias_idle_q IB_IDLE_Q NC_IDLE_Q VIB 0 bench_bias iref=100n
 xidle        IB_IDLE   BUS       0 idle_bias
 xidle_q      IB_IDLE_Q BUS_QUIET 0 idle_bias
 
@@ -229,16 +229,16 @@ let at_t    = v(t_at)[0]
 let win2    = v(t_win2)[0]
 
 * A pixel and its undisturbed twin at each instant
-meas tran a_d20 find v(xtested.xown0.fd) at=$&own0_20
-meas tran q_d20 find v(xquiet.xown0.fd)  at=$&own0_20
-meas tran a_d40 find v(xtested.xown0.fd) at=$&own0_40
-meas tran q_d40 find v(xquiet.xown0.fd)  at=$&own0_40
+meas tran own0_late find v(xtested.xown0.fd) at=$&own0_20
+meas tran quiet0_late find v(xquiet.xown0.fd)  at=$&own0_20
+meas tran own0_later find v(xtested.xown0.fd) at=$&own0_40
+meas tran quiet0_later find v(xquiet.xown0.fd)  at=$&own0_40
 meas tran a_dt  find v(xtested.xown0.fd) at=$&at_t
 meas tran q_dt  find v(xquiet.xown0.fd)  at=$&at_t
-meas tran a_m20 find v(xtested.xown1.fd) at=$&own1_20
-meas tran q_m20 find v(xquiet.xown1.fd)  at=$&own1_20
-meas tran a_m40 find v(xtested.xown1.fd) at=$&own1_40
-meas tran q_m40 find v(xquiet.xown1.fd)  at=$&own1_40
+meas tran own1_late find v(xtested.xown1.fd) at=$&own1_20
+meas tran quiet1_late find v(xquiet.xown1.fd)  at=$&own1_20
+meas tran own1_later find v(xtested.xown1.fd) at=$&own1_40
+meas tran quiet1_later find v(xquiet.xown1.fd)  at=$&own1_40
 meas tran a_mt  find v(xtested.xown1.fd) at=$&at_t
 meas tran q_mt  find v(xquiet.xown1.fd)  at=$&at_t
 meas tran a_i0  find v(xtested.xidle0.fd) at=$&idle_20
@@ -259,11 +259,11 @@ meas tran a_s3  find v(xtested.xidle1.fd) at=$&win2
 meas tran q_s3  find v(xquiet.xidle1.fd)  at=$&win2
 
 * Own read: 20 us, 40 us and T after it
-let history_own_dark20_mv = 1000*(a_d20 - q_d20)
-let history_own_dark40_mv = 1000*(a_d40 - q_d40)
+let history_own_dark20_mv = 1000*(own0_late - quiet0_late)
+let history_own_dark40_mv = 1000*(own0_later - quiet0_later)
 let history_own_dark_t_mv = 1000*(a_dt - q_dt)
-let history_own_mid20_mv  = 1000*(a_m20 - q_m20)
-let history_own_mid40_mv  = 1000*(a_m40 - q_m40)
+let history_own_mid20_mv  = 1000*(own1_late - quiet1_late)
+let history_own_mid40_mv  = 1000*(own1_later - quiet1_later)
 let history_own_mid_t_mv  = 1000*(a_mt - q_mt)
 
 * Idle through eight reads of the neighbour: 20 us after them and at T

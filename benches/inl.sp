@@ -21,7 +21,7 @@ xbias IB_SINK IB_AMP VIB 0 bench_bias iref=1.5u
 
 * Idle bias as in the column: the always-on reference, the select drivers'
 * low rail and the bus keeper
-xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=10n
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=100n
 xidle      IB_IDLE BUS 0 idle_bias
 
 * Store set, reset, release at t_rel, expose, close, read

@@ -55,7 +55,7 @@ Rena   L_ENA  I_ENA  1k
 xena   I_ENA  0 0 VDDD VDDD EN_AMP  sky130_fd_sc_hd__inv_1
 xbias  IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
 * The column's idle bias: select drivers' low rail and bus keeper
-xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=10n
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=100n
 xidle      IB_IDLE BUS 0 idle_bias
 Vthr   VTHR_SRC 0 pwl(0 0 {t_ramp} 1)
 Rthr   VTHR_SRC VTHR 1k

@@ -37,7 +37,7 @@ xmirror ibias vdda bench_mirror ibias={ibias}
 xsink bus ibias en vdda vss sink
 ven en_s 0 pwl(0 0 100u 0 '100u+tr' {vdd})
 ren en_s en {rs}
-xmirror_idle ib_idle vdda bench_mirror ibias=10n
+xmirror_idle ib_idle vdda bench_mirror ibias=100n
 xidle ib_idle bus vss idle_bias
 xother pdother bus vss sel_other vss vdda vdda vss vdda vss pixel
 vother vdda pdother_s {0.3}

@@ -44,7 +44,7 @@ Rstart    START_SRC  START  1k
 xbias     IB_AMP IB_SINK VIB 0 bench_bias iref=1.5u
 xbias_rep IB_REP NC_REP  VDDR 0 bench_bias iref=1.5u
 * The idle reference is always on: every column keeps its idle followers biased
-xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=10n
+xbias_idle IB_IDLE NC_IDLE VIB 0 bench_bias iref=100n
 Vgate     VGATE_SRC  0  pwl(0 0 {t_ramp} {vdd-step})
 Rgate     VGATE_SRC  VGATE  10k
 xreplica  VTHR_REP VGATE IB_REP VDDR 0 threshold_replica

@@ -41,7 +41,7 @@ module column_ctrl #(
   // so every frame releases from the same state of that node, whatever the
   // supply ramp or the last readout left there.
   localparam int STORE_SET_FROM     = 1;   // DEC over 1..3, WR over 2
-  localparam int PRESET_SINK_FROM   = 4;   // sink on a cycle ahead of SEL
+  localparam int PRESET_SINK_FROM   = 4;   // sink on a cycle ahead of SEL, to the release
   localparam int PRESET_READ_FROM   = 5;
   localparam int PRESET_READ_CYCLES = 4;   // SEL falls as cycle 9 begins
   localparam int PRESET_READ_END    = PRESET_READ_FROM + PRESET_READ_CYCLES;
@@ -161,8 +161,11 @@ module column_ctrl #(
         wr_high = '1;
         wr_low  = '1;
       end
+      // The sink stays on until the release, as it does into a checkpoint's
+      // release, so every release finds the idle followers at the same
+      // current
       if (next_cycle >= FRAME_W'(PRESET_SINK_FROM) &&
-          next_cycle < FRAME_W'(PRESET_READ_END))
+          next_cycle < FRAME_W'(RELEASE))
         en_sink_d = 1'b1;
       if (next_cycle >= FRAME_W'(PRESET_READ_FROM) &&
           next_cycle < FRAME_W'(PRESET_READ_END))

@@ -163,7 +163,11 @@ xo_valid L_VALID VSS VSS VDDD VDDD VALID sky130_fd_sc_hd__inv_1
 
 * Bridges at the logic's edge; thresholds follow the supply
 .model column_a2d adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
-.model column_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+* 100 ps ramps: ngspice restarts with short steps at a ramp's start, and a
+* comparator strobe that comes within them is integrated finely. Behind a
+* 1 ns ramp the steps had grown to 0.6 ns once, and the StrongARM resolved
+* a 200 mV input the wrong way inside one step.
+.model column_d2a dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n)
 * The logic's outputs leave 55 ns after the input that made them, longer
 * than a bench's largest step (50 ns): the bridge then never has to cut a
 * step ngspice has taken, which would send Icarus back in time

@@ -8,18 +8,20 @@ K {}
 V {}
 S {}
 E {}
-T {SEL_LO takes the array's 25 nA idle reference and
-is the select drivers' low rail} 0 -560 0 0 0.2 0.2 {}
-T {1/0.15 lvt, diode-connected: a narrow copy of the
-select (16/0.15). An idle select whose source sits at
-the sink's 0.15 V bus floor carries 16 x 25 nA x
-exp(-0.15 V / nUT), about 5 nA} 160 -220 0 0 0.2 0.2 {}
-T {2/0.15 lvt keeper: sinks 50 nA from the bus while the
-sink is off. The bus rises until the eight idle selects
-share it, at nUT ln(8 x 16 / 2), about 0.14 V, next to
-the floor, so an idle follower carries 5 to 6 nA either
-way and its source settles within 250 ns of a read or a
-reset} 640 -220 0 0 0.2 0.2 {}
+T {SEL_LO takes the array's 100 nA idle reference and
+is the select drivers' low rail} 0 -600 0 0 0.2 0.2 {}
+T {10/0.15 lvt in two fingers, diode-connected: a
+copy of the select's fingers. 100 nA keeps the rail
+stiff: a falling select line dumps about 70 fC into it,
+and the rail is back within 0.5 us, before the release
+that follows a window's last slot} 100 -240 0 0 0.2 0.2 {}
+T {6.4/0.15 lvt keeper in two fingers: sinks 64 nA from
+the bus. With the sink off the bus rises until the eight
+idle selects share it, 8 nA each, close to where the
+sink's floor holds the bus when it is on, so an idle
+follower keeps its current either way, and its source
+settles within the 250 ns between a checkpoint's reset
+and its release} 640 -240 0 0 0.2 0.2 {}
 N 0 -420 420 -420 {lab=SEL_LO}
 N 420 -420 420 -380 {lab=SEL_LO}
 N 420 -380 420 -330 {lab=SEL_LO}
@@ -42,8 +44,8 @@ C {iopin.sym} 900 -420 0 0 {name=p2 lab=BUS}
 C {iopin.sym} 0 0 0 1 {name=p3 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MD
 L=0.15
-W=1
-nf=1
+W=10
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X

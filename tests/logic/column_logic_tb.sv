@@ -275,8 +275,9 @@ module column_logic_tb;
         if (n == SET_FROM + 1 || n == T + 2) want[WR +: N_PIX] = '1;
         if ((n >= SET_FROM && n <= SET_FROM + 2) || (n >= T + 1 && n <= T + 3)) want[DEC] = 1'b1;
 
-        // Reset-level read of every pixel, the sink on a cycle ahead
-        if (n >= SINK_FROM && n < READ_ALL_END) want[EN_SINK] = 1'b1;
+        // Reset-level read of every pixel, the sink on from a cycle ahead
+        // of it to the release
+        if (n >= SINK_FROM && n < 0) want[EN_SINK] = 1'b1;
         if (n >= READ_ALL_FROM && n < READ_ALL_END) want[SEL +: N_PIX] = '1;
 
         // Stores cleared at the release and at each checkpoint
