@@ -8,6 +8,7 @@
 .include $ROOT/benches/pixel_drive.sp
 .include $ROOT/build/spice/drivers.spice
 .include $ROOT/build/xschem/pixel.spice
+.include $ROOT/build/xschem/idle_bias.spice
 
 .param t_ramp = 2u
 .param t_down = 21u
