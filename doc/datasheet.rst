@@ -16,7 +16,8 @@ rebuilds it as Value = (Man - Man_dark) * 2^EXP, EXP 0 to 4, with the eighth
 pixel dark. That is 24 dB more range than one integration gives.
 
 The column holds the pixels, a cascoded NMOS sink on the bus, a preamplifier
-with a StrongARM latch and SR latch, a two-capacitor sample-and-hold, kit
+with a StrongARM latch and SR latch, a two-capacitor sample-and-hold, an idle
+bias that keeps every unselected pixel's follower at a defined current, kit
 inverters as line drivers, and the sequencing logic in SystemVerilog. The
 comparator, the sink and the sample-and-hold are drawn as one Magic cell, the
 core. A real-number SystemVerilog model of the column runs the same logic and
@@ -28,7 +29,9 @@ The block diagram below shows the signal path.
 
   PD0..PD7 (bench: current on 10 fF)      CLK 4 MHz     IB_SINK IB_AMP    VTHR
         |                                    |              |      |        |
-  +-----v------+   BUS   +================== core, drawn (layout/core.tcl) ==+
+        |       +-- idle bias: keeper <-- IB_IDLE (100 nA, always on)       |
+        |       |                  |                                        |
+  +-----v------+v  BUS   +========|========= core, drawn (layout/core.tcl) ==+
   | pixel x 8  |----+----|-> sink (bus floor) <----- EN_SINK, IB_SINK       |
   | 11 T       |    |    |                                                   |
   +------------+    +----|-> preamp --> StrongARM + SR --> CMP, CMP_N       |
@@ -38,6 +41,16 @@ The block diagram below shows the signal path.
     |                    |     ^ SHS SHS_N SHR SHR_N                         |
     |                    +===================================================+
   kit inverters (sky130_fd_sc_hd) <-- column_ctrl (SystemVerilog) --> EXP, PIX, VALID
+  (the select drivers pull low to IB_IDLE, the idle bias's rail)
+
+An unselected follower's source is held at a defined current by the idle
+bias. A diode-connected copy of the select on the always-on reference IB_IDLE
+sets the select drivers' low level, and a keeper mirrored from it holds the
+bus where the eight idle selects share its current, about 8 nA each, whether
+the sink is on or off. A source that a read or a reset has pulled down then
+settles within the 250 ns between a checkpoint's reset and its release, so
+every release and the transfer find every source in the same state, and a
+pixel carries no history of its reads into its mantissa.
 
 2. Pins
 =======
@@ -65,6 +78,9 @@ The column subcircuit (spice/column.sp) has the pins below.
    * - IB_SINK, IB_AMP
      - analog input
      - bias currents of the sink and the preamplifier, 1.5 uA each from a PMOS mirror
+   * - IB_IDLE
+     - analog input
+     - idle reference, 100 nA from a PMOS mirror, always on; also the select drivers' low rail
    * - VTHR
      - analog input
      - comparator threshold from the threshold replica (follower and select on a sink copy, gate 120 mV below the supply)
@@ -112,8 +128,8 @@ in section 5 lie at their ends.
      - 4 MHz, both edges used
      - 1.1 ns edges (10 to 90 %) through 1 kOhm in the benches
    * - Bias currents
-     - 1.5 uA each
-     - sink and preamplifier, gated by the logic
+     - 1.5 uA each; 100 nA
+     - sink and preamplifier, gated by the logic; idle reference, always on
    * - Corners
      - tt; ss 1.62 V 0 C; ff 1.98 V 70 C; sf 1.62 V 0 C; fs 1.62 V 70 C
      - slow and fast corners with resistors and capacitors low and high
@@ -133,8 +149,8 @@ follows.
      - When
      - What
    * - Frame start
-     - ends at t = 0
-     - Every store is set and RST_N_PIX is low, so PD and FD reset to VDDA. At t = 0 every store is cleared while RST_N_PIX is still low: that is the release.
+     - 90 cycles, ends at t = 0
+     - Every store is set and RST_N_PIX is low from the frame's first cycle, so PD and FD reset to VDDA. Over cycles 5 to 8 every pixel is selected at once with the sink on, a read at the reset level that leaves every follower's source alike whatever the last frame did. 81 cycles (20.25 us) later, at t = 0, every store is cleared while RST_N_PIX is still low: that is the release.
    * - Window k = 1 to 4
      - [t_k - 8 us, t_k], t_k = 320, 480, 560, 600 us
      - Slot i (1 us) reads pixel i if EXP_i = k - 1. SEL_i is high over the slot's first two cycles, the comparator is strobed at the falling edge of the second, and the decision is taken on the next rising edge and written into the pixel's store over the second half of that cycle. The sink and preamplifier wake 9 us ahead.
@@ -148,6 +164,9 @@ follows.
      - [641 + 4i, 645 + 4i] us
      - SEL_i and SHS from the start, SHS opens at 1.5 us, FR_N_i low for 250 ns, SHR opens at 3.5 us; VS, VR, EXP and PIX are valid over [3.5, 4.0] us.
 
+A frame is 2782 cycles (695.5 us) long, and frames run back to back while
+START is high. No pixel is read in the 20 us before any frame's release.
+
 The exact releases make each integration T/2^EXP long whatever the decision
 was. A pixel left unmarked in slot 0 of window 4, 32.5 us after its release,
 reaches 80/32.5 of the threshold, so the threshold seen at FD must stay below
@@ -156,7 +175,8 @@ reaches 80/32.5 of the threshold, so the threshold seen at FD must stay below
 5. Results
 ==========
 
-The table below gives each row of the specification at each corner. Where a
+The column bench runs two frames back to back, and its rows (function
+over both, rebuild and power) judge the second. The table below gives each row of the specification at each corner. Where a
 bench instantiates the core, the core is its Magic extraction with wiring
 capacitance, and the pixels, drivers and replica are schematic netlists with
 their junction areas; signoff names such a run "schematic" because the pixel
@@ -168,7 +188,7 @@ slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a
 
 .. results table: generated by measure/results_table.py, do not edit
 
-Generated by measure/results_table.py from the spec/values.csv files that the whole .ci/run of commit b96a925 in a clean clone (column SIGNOFF OPEN, core SIGNOFF PASS) left.
+Generated by measure/results_table.py from the spec/values.csv files that the whole .ci/run of commit d82002c in a clean clone (column SIGNOFF OPEN, core SIGNOFF PASS) left.
 
 .. list-table::
    :header-rows: 1
@@ -202,38 +222,38 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - rebuild (column)
      - <= 7 %
-     - 1.381
-     - 2.032
-     - 1.562
-     - 1.087
-     - 3.068
+     - 2.346
+     - 4.004
+     - 2.962
+     - 1.66
+     - 4.495
      - schematic, extracted core
      - met
    * - swing (column)
      - >= 0.5 V
-     - 0.816
-     - 0.6015
-     - 1.031
-     - 0.5876
-     - 0.6372
+     - 0.8113
+     - 0.6002
+     - 1.013
+     - 0.5845
+     - 0.6329
      - schematic, extracted core
      - met
    * - settle (column)
      - <= 1 mV
-     - 0.0004
-     - 0.0132
-     - 0.088
-     - 0.0007
-     - 0.0928
+     - 0.091
+     - 0.0031
+     - 0.093
+     - 0.0033
+     - 0.0479
      - schematic, extracted core
      - met
    * - inl (column)
      - <= 1 %
-     - 0.1898
-     - 0.2278
-     - 0.1696
-     - 0.671
-     - 0.1707
+     - 0.257
+     - 0.3069
+     - 0.3205
+     - 0.5601
+     - 0.3326
      - schematic, extracted core
      - met
    * - offset (column)
@@ -247,7 +267,7 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - power (column)
      - <= 11 uW
-     - 0.8429
+     - 1.11
      -
      -
      -
@@ -256,7 +276,7 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - power_stretch (column)
      - <= 5 uW (stretch)
-     - 0.8429
+     - 1.11
      -
      -
      -
@@ -265,13 +285,13 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - model (column)
      - <= 2 %
-     - 2.928
-     - 3.718
-     - 2.545
-     - 3.1
-     - 3.414
-     - schematic, extracted core
-     - missed, pending
+     -
+     -
+     -
+     -
+     -
+     -
+     - open, pending
    * - logic_bench (column)
      - <= 0 failures
      - 0
@@ -301,7 +321,7 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - flow_setup_slow (column)
      - >= 0 ns
-     - 72
+     - 72.03
      -
      -
      -
@@ -310,7 +330,7 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - flow_hold_slow (column)
      - >= 0 ns
-     - 0.6903
+     - 0.8576
      -
      -
      -
@@ -319,7 +339,7 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - flow_setup_fast (column)
      - >= 0 ns
-     - 73.77
+     - 73.78
      -
      -
      -
@@ -328,12 +348,21 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - flow_hold_fast (column)
      - >= 0 ns
-     - 0.1978
+     - 0.1999
      -
      -
      -
      -
      - routed netlist in OpenSTA
+     - met
+   * - history (column)
+     - <= 0.5 mV
+     - 0.276
+     - 0.406
+     - 0.242
+     - 0.263
+     - 0.236
+     - schematic, extracted core
      - met
    * - window4 (column)
      - <= 0 faults
@@ -346,29 +375,20 @@ Generated by measure/results_table.py from the spec/values.csv files that the wh
      - met
    * - column_mismatch (column)
      - <= 420 mV
-     - 238.2 (worst of 20 samples)
+     - 239.8 (worst of 20 samples)
      -
      -
      -
      -
      - schematic, extracted core
      - met
-   * - history (column)
-     - <= 0.5 mV
-     - 2.419
-     - 2.081
-     - 3.775
-     - 2.451
-     - 2.342
-     - schematic, extracted core
-     - missed, pending
    * - settle (core)
      - <= 1 mV
-     - 0.0003
-     - 0.0017
-     - 0.088
-     - 0.0003
-     - 0.0928
+     - 0.09
+     - 0.0069
+     - 0.071
+     - 0.0031
+     - 0.0817
      - extracted
      - met
 
@@ -378,7 +398,7 @@ The column bench at tt reads each pixel as below.
 
 .. pixel table: generated by measure/results_table.py, do not edit
 
-Generated by measure/results_table.py from the column bench's figures at tt in the whole .ci/run of commit b96a925 in a clean clone (column SIGNOFF OPEN, core SIGNOFF PASS).
+Generated by measure/results_table.py from the column bench's figures at tt in the whole .ci/run of commit d82002c in a clean clone (column SIGNOFF OPEN, core SIGNOFF PASS): the second of two frames, which the bench judges, and the first frame's error beside it.
 
 .. list-table::
    :header-rows: 1
@@ -389,65 +409,75 @@ Generated by measure/results_table.py from the column bench's figures at tt in t
      - Mantissa (mV)
      - Rebuilt (mV)
      - Error after gain (%)
+     - First frame's error (%)
    * - 0
      - 50 pA
      - 3
-     - 214.51
-     - 1166.61
-     - -0.11
+     - 200.01
+     - 1165.58
+     - 0.63
+     - 1.03
    * - 1
      - dark
      - 0
-     - 68.68
+     - 54.31
+     -
      -
      -
    * - 2
      - 25 pA
      - 2
-     - 213.90
-     - 580.88
-     - -0.53
+     - 200.22
+     - 583.64
+     - 0.78
+     - 0.43
    * - 3
      - 1.5625 pA
      - 0
-     - 104.97
-     - 36.28
-     - -0.58
+     - 89.66
+     - 35.35
+     - -2.35
+     - -2.20
    * - 4
      - 12.5 pA
      - 1
-     - 213.73
-     - 290.10
-     - -0.65
+     - 199.84
+     - 291.05
+     - 0.51
+     - 0.36
    * - 5
      - 3.125 pA
      - 0
-     - 141.96
-     - 73.28
-     - 0.39
+     - 125.98
+     - 71.67
+     - -1.00
+     - -0.87
    * - 6
      - 6.25 pA
      - 0
-     - 216.69
-     - 148.01
-     - 1.38
+     - 199.62
+     - 145.31
+     - 0.36
+     - 0.51
    * - 7
      - 100 pA
      - 4
-     - 214.78
-     - 2337.54
-     - 0.07
+     - 200.50
+     - 2339.10
+     - 0.97
+     - 0.66
 
 .. end of pixel table
 
 6. Characteristic curves
 ========================
 
-6.1 One frame
--------------
+6.1 Two frames
+--------------
 
-The floating diffusion of each pixel over one frame at tt, from the column
-bench of the run named in section 5, is shown below.
+The floating diffusion of each pixel over two frames run back to back at tt,
+from the column bench of the run named in section 5, is shown below. The
+second frame, shaded, is the one the rows judge.
 
 .. image:: plots/column_frame_tt.png
 
@@ -481,12 +511,18 @@ shown below.
 6.5 Power by block
 ------------------
 
-The average analog power over the frame and its readout at tt is split by
-block below, from the supply currents of the column bench at tt in the run
-named in section 5 (schematic pixels, extracted core). The sink's share
-is its current over the readout, where it alone is on, and the
-preamplifier's is the current over the windows less the sink's; the rest of
-VDDA is the pixels, latch and sample-and-hold.
+The average analog power over the second frame, from its release to the end
+of its readout, at tt is split by block below, from the supply currents of
+the column bench at tt in the run named in section 5 (schematic pixels,
+extracted core). The idle share is VDDA's current between two windows, where
+neither the sink nor the preamplifier is on: the bus keeper through the idle
+followers, and leakage. The sink's share is its current over the readout,
+where it alone is on, less the idle current, and the preamplifier's is the
+current over the windows less both. The bias share is the bench's bias supply
+(IB_AMP, IB_SINK and IB_IDLE), and the rest of VDDA is the pixels, latch and
+sample-and-hold. The frame start, 22.5 us before the release, is outside the
+average, as the specification defines it over T and the readout; its sink
+current adds about 0.08 uW spread over a whole frame.
 
 .. image:: plots/power_tt.png
 
@@ -512,7 +548,7 @@ only be estimated from .noise, and that estimate has not been made.
 
 The rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/failures.md records each design failure with its cause and
-the attempts made. The read history row misses its 0.5 mV budget: a pixel
-150 mV below reset is still 2 to 4 mV low 20 us after its own read, because
-its follower's source recovers from the bus level only through subthreshold
-current.
+the attempts made. The real-number model still describes followers without
+an idle current, and its row is open. While a neighbour is read, an idle
+pixel's FD moves with its follower's source by up to about 11 mV at ff_hot
+at a constant charge, which no read sees; a probe on an idle FD shows it.

@@ -341,3 +341,112 @@ cover follow.
        parameters.
      - model row at every corner.
 
+
+5. Review of the whole column and of the plan's steps 5 to 7
+============================================================
+
+The landed column was rerun from a fresh clone and read around each window,
+it was run for two frames back to back with nothing else changed, and the
+plan's steps 5 to 7 (a pixel that forgets its reads, the pixel drawn at a
+pitch that tiles, the 48 dB mode) were read by hand calculation. The table
+gives each finding, the fix taken and the run that covers it. Findings 23 and
+24 belong to the drawn pixel and the 48 dB mode, which are not built yet, so
+no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 15
+     - Read history is the largest rebuild error and the model's miss: the
+       6.25 pA pixel is 10 mV low just after its window-1 read and 1.8 mV
+       low at T, and rebuilds +1.38 %; the history bench's points at 20 and
+       40 us miss what reaches T.
+     - serious
+     - The idle bias gives every unselected follower about 8 nA at every
+       corner, so its source settles within 250 ns of a read or a reset;
+       the history bench measures to T and into a second frame.
+     - history row at every corner: 0.236 to 0.406 mV (worst at ss_cold), met. Column rebuild of both
+       frames at every corner in the README.
+   * - 16
+     - The datasheet plots and ``make transfer`` import matplotlib, which
+       requirements.txt did not install.
+     - minor
+     - matplotlib is in requirements.txt.
+     - ``make setup`` then ``make transfer`` from a fresh clone: it ran to the end in 1662 s once the model benches listed the idle bias among their cells.
+   * - 17
+     - The datasheet gives no read noise and no total dynamic range.
+     - minor
+     - Not made in this change: the estimate from .noise and kTC is still to
+       come, and the datasheet says so.
+     - none yet.
+   * - 18
+     - The model holds five piecewise tables and a drift grid; no equation
+       of the history can be read in it.
+     - minor
+     - Not made in this change: the model keeps its tables, and its row
+       stays open.
+     - model row, pending.
+   * - 19
+     - The core is 37.7 um wide, so a column under 20 um pixels cannot
+       tile.
+     - risk
+     - Not made in this change (the plan's step 6).
+     - none yet.
+   * - 20
+     - Parking the follower's source by lifting the bus with SEL at VDDA
+       stops at SEL - Vt6, about 0.95 V at ss_cold, below an idle node near
+       reset.
+     - serious
+     - No park. A defined idle current instead: the idle bias's keeper and
+       the select drivers' low rail, a copy of the select on an always-on
+       reference.
+     - history row at every corner, as 15.
+   * - 21
+     - A smaller select alone changes nothing, since the node's capacitance
+       and its leakage scale together.
+     - serious
+     - Not tried: the select keeps 16/0.15.
+     - none needed.
+   * - 22
+     - Frames run back to back: the readout's last read came 1.25 to 2.5 us
+       before the next release, so every FD started its integration with a
+       fresh read history.
+     - serious
+     - The frame starts with a read of every pixel at its reset level, and
+       the release comes 81 cycles (20.25 us) after it (90 cycles in all).
+     - logic bench: every release 20.25 us after the last falling SEL in
+       both frames, and every pixel read at reset with its store set and the
+       sink on, 0 failures; history row's second-frame parts, at most 0.406 mV (ss_cold).
+   * - 23
+     - Drawn with SEL_i, WR_i and FR_N_i as horizontal row lines, abutted
+       columns would short each other's schedules.
+     - serious
+     - The plan draws every line of a column vertically inside its width.
+     - none yet: the pixel is not drawn.
+   * - 24
+     - In the 48 dB mode, 250 ns slots that end at t_k put slot 7's select
+       and decision inside the checkpoint's reset pulse.
+     - serious
+     - The plan keeps the 1 us slot's tail (W = 2.5 us).
+     - none yet: the 48 dB mode is not built.
+   * - 25
+     - The column bench, run for two frames, rebuilds 3.27 % at tt and
+       8.82 % at ff_hot in the second frame against 1.38 % and 1.56 % in the
+       first: it judged a start-up that the product never repeats.
+     - serious
+     - The column bench runs two frames and judges the second; function
+       faults count over both, and the first frame's rebuild is printed
+       beside the second's.
+     - column rows at every corner: second frame 1.66 to 4.50 %, first 1.33 to 4.70 %, 0 function faults over both, every row but the model's met.
+
+Two more faults were met while closing these, and are in the design failure
+notes: the history bench's floating FDs kept 0.5 mV of integration error at
+reltol 1e-4 (it now runs at 1e-5), and pixel_leak read its held FD while
+unselected, where FD moves with its follower's source at a constant charge
+(it now reads the pixel as the readout does).

@@ -274,7 +274,19 @@ column at tt:
   2/0.15 on 25 nA, 5 to 6 nA a follower, so that a source settles within
   the 250 ns between a checkpoint's reset and its release, and run with the
   preamble above: history 0.23 mV at tt, 0.21 mV at ss_cold and 0.16 mV at
-  ff_hot (reltol 1e-5), COLUMN_AT_TT. Kept.
+  ff_hot (reltol 1e-5), and the column's second frame rebuilt 1.99 % at tt
+  (first 2.16 %), with every exponent as in the first. Checkpoint-released
+  pixels still read about 4 mV less than the frame start's at the same
+  charge: with the sink on, the bus sits at its floor, 45 mV (tt) to 60 mV
+  (ff_hot) below where the keeper held it, so an idle follower carried four
+  to five times the keeper's share, and a window's falling select lines
+  kicked the rail, whose 25 nA diode took about 1 us to recover. Resized to
+  10/0.15 and 6.4/0.15 on 100 nA, 8 nA a follower either way and the rail
+  back within 0.5 us, with the sink kept on into the frame's release as
+  into a checkpoint's: history 0.24 to 0.41 mV at the five corners (0.41 mV
+  at ss_cold), and the column's second frame rebuilds 2.35 % at tt (first
+  2.20 %), with the octave pixels of every exponent within 0.6 % of one
+  another. Kept.
 
 ## Comparator bench measured nothing at ff with passives high
 At the crossing of ff, 1.98 V and 70 C with resistors and capacitors high,
@@ -383,3 +395,38 @@ constant charge. The readout reads FD through its own follower, which sees
 only the charge. Fix: the bench reads the held pixel, as the readout does, at
 the start and the end of the hold: 0.09 mV at ff_hot, while the unselected
 FD moved 11.2 mV (printed as fd_idle_move_mv).
+
+## Comparator strobe integrated in one step
+With the idle bias in its first and second sizings, the column at ff_hot
+marked a 3.125 pA pixel in window 1 of its first frame, and in another run
+left the 50 pA pixel unmarked in window 2 of its second frame, which then
+read a mantissa of 722 mV. In the second case the bus was 210 mV below the
+threshold at the strobe, and the comparator decided the other way. Saving
+the latch's nodes showed why: ngspice crossed the strobe in steps of 0.31
+and 0.6 ns, the clock rose from 0 to 1.5 V and both of the StrongARM's
+outputs fell from 1.98 V to 1.0 V inside one step, and the latch resolved
+the wrong way from there. The same strobe one frame earlier took steps of
+30 to 100 ps and resolved right. After each logic output's edge ngspice
+restarts with short steps, but the bridge's 1 ns ramp left time for them to
+grow before the comparator's clock switched, by how much depending on the
+steps before. Fix: the logic's bridge ramps in 100 ps, so the clock switches
+while the steps are still short: the window-4 bench at ff_hot then crossed
+every strobe's midpoint in 31 to 44 ps, against 600 ps in the failed one.
+The earlier whole runs may have been exposed to the same thing without
+showing it. No bench checks the step across a strobe yet; the figures above
+come from the runs' time points, read outside the project.
+
+## Dim pixels read low with the idle bias
+In the whole run of the final design the worst rebuilt pixel at every corner
+is the dimmest, 1.5625 pA, which reads low: -2.35 % at tt, -4.00 % at
+ss_cold, -2.96 % at ff_hot and -4.49 % at fs_hot of its 34 to 38 mV (about
+1 to 1.5 mV), with the 3.125 pA pixel -1.0 to -2.2 %. The octave pixels of
+every exponent agree within 1 %. The inl bench at fs_hot shows the same at
+the top of the range: its deviation within 100 mV of reset is 1.66 mV
+(inl 0.33 %), against 0.46 mV (0.17 %) with the earlier bench. Runs of that
+bench at fs_hot with one part changed at a time: without the keeper, 1.87 mV;
+with the idle pixels' selects at VSS, 1.83 mV; with the selected pixel's
+select driver pulling low to VSS instead of the idle rail, 0.45 mV. So the
+deviation comes with the read pixel's own idle current before its read, not
+with its neighbours. Its mechanism was not found in this work, and rebuild's
+2 % goal is missed at tt, ss_cold, ff_hot and fs_hot (the row's 7 % is met).

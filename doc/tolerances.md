@@ -21,14 +21,12 @@ A row missed at both settings has no margin, and only the two figures are given.
 | column | tt | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 523 / 1985 |
 | column | tt | reltol 1e-3 against 1e-4 | power_uw | 0.8429 | 0.8438 | 10.1562 | agrees | 523 / 1985 |
 | column | tt | reltol 1e-3 against 1e-4 | rebuild_err_pct | 1.381 | 1.433 | 5.567 | agrees | 523 / 1985 |
-| history | ff_hot | gmin 1e-15 against 1e-16 | history_mv | 3.775 | 3.774 | -3.274 | row missed at both | - / - |
-| history | ff_hot | reltol 1e-4 against 1e-5 | history_mv | 3.775 | 3.797 | -3.297 | row missed at both | - / - |
-| history | tt | gmin 1e-15 against 1e-16 | history_mv | 2.419 | 2.419 | -1.919 | row missed at both | - / - |
-| history | tt | reltol 1e-4 against 1e-5 | history_mv | 2.419 | 2.459 | -1.959 | row missed at both | - / - |
+| history | ss_cold | reltol 1e-5 against 1e-6 | history_mv | 0.406 | 0.081 | 0.419 | differs | - / - |
+| history | tt | reltol 1e-5 against 1e-6 | history_mv | 0.276 | 0.093 | 0.407 | differs | - / - |
 | inl | sf_cold | gmin 1e-15 against 1e-16 | inl_pct | 0.671 | 0.671 | 0.329 | agrees | - / - |
 | inl | sf_cold | reltol 1e-4 against 1e-5 | inl_pct | 0.671 | 0.6685 | 0.3315 | agrees | - / - |
 | inl | tt | gmin 1e-15 against 1e-16 | inl_pct | 0.1898 | 0.1898 | 0.8102 | agrees | - / - |
-| inl | tt | reltol 1e-4 against 1e-5 | inl_pct | 0.1898 | 0.178 | 0.822 | agrees | - / - |
+| inl | tt | reltol 1e-4 against 1e-5 | inl_pct | 0.257 | 0.2558 | 0.7442 | agrees | - / - |
 | latch_decide | ss_cold | gmin 1e-15 against 1e-16 | decide_ns | 1.041 | 1.041 | 18.959 | agrees | - / - |
 | latch_decide | ss_cold | gmin 1e-15 against 1e-16 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - |
 | latch_decide | ss_cold | reltol 1e-4 against 1e-5 | decide_ns | 1.041 | 1.035 | 18.965 | agrees | - / - |
@@ -45,8 +43,8 @@ A row missed at both settings has no margin, and only the two figures are given.
 | pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - |
 | pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.274 | 0.273 | 0.727 | agrees | - / - |
 | pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - |
-| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - |
-| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - |
+| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.087 | 0.088 | 0.912 | agrees | - / - |
+| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | leak_total_pa | -0.0310097 | -0.031731 | 0.018269 | agrees | - / - |
 | pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - |
 | pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | leak_total_pa | 0.38636 | 0.38636 | -0.33636 | row missed at both | - / - |
 | pixel_leak | tt | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.005 | 0.004 | 0.996 | agrees | - / - |
@@ -60,16 +58,16 @@ A row missed at both settings has no margin, and only the two figures are given.
 | settle | fs_hot | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0928 | 0.0928 | 0.9072 | agrees | - / - |
 | settle | fs_hot | reltol 1e-4 against 1e-5 | settle_err_mv | 0.0928 | 0.0933 | 0.9067 | agrees | - / - |
 | settle | tt | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0004 | 0.0001 | 0.9999 | agrees | - / - |
-| settle | tt | reltol 1e-4 against 1e-5 | settle_err_mv | 0.0004 | 0.0002 | 0.9998 | agrees | - / - |
+| settle | tt | reltol 1e-4 against 1e-5 | settle_err_mv | 0.091 | 0.005 | 0.995 | agrees | - / - |
 | swing | sf_cold | gmin 1e-15 against 1e-16 | swing_v | 0.5876 | 0.5876 | 0.0876 | agrees | - / - |
 | swing | sf_cold | reltol 1e-4 against 1e-5 | swing_v | 0.5876 | 0.5875 | 0.0875 | agrees | - / - |
 | swing | tt | gmin 1e-15 against 1e-16 | swing_v | 0.816 | 0.816 | 0.316 | agrees | - / - |
-| swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.816 | 0.8159 | 0.3159 | agrees | - / - |
+| swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.8113 | 0.8112 | 0.3112 | agrees | - / - |
 | window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 207.84 | 208.07 | 211.93 | agrees | 101 / 76 |
 | window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 101 / 76 |
 | window4 | ss_cold | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 207.84 | 208.09 | 211.91 | agrees | 101 / 252 |
 | window4 | ss_cold | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 101 / 252 |
 | window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.82 | 206.84 | 213.16 | agrees | 69 / 51 |
 | window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 69 / 51 |
-| window4 | tt | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 206.82 | 206.83 | 213.17 | agrees | 69 / 214 |
-| window4 | tt | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 69 / 214 |
+| window4 | tt | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 208.06 | 208.57 | 211.43 | agrees | 94 / 445 |
+| window4 | tt | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 94 / 445 |
