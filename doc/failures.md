@@ -250,7 +250,8 @@ preamble. Three attempts, each with that bench at its worst corner and the
 column at tt:
 - The frame's preamble alone, in the logic: every pixel read at its reset
   level and the release 20.25 us later, so that every frame starts alike.
-  No idle current: history as before (3.78 mV at ff_hot), and the column's
+  No idle current: history as in the earlier history bench (3.78 mV at
+  ff_hot; the rebuilt bench was not run on this attempt), and the column's
   second frame rebuilds 2.53 % at tt (first frame 2.84 %) and 2.36 % at
   ff_hot (5.65 %, where the 6.25 pA pixel was marked in window 1 of the
   first frame only). Kept.
