@@ -156,15 +156,16 @@ other three as in the bench): every one landed where it was placed, in both
 frames, with a mantissa of 90 to 105 mV against the octaves' 145 mV, and the
 second frame rebuilds within 0.718 % at tt (first 0.696 %) and 1.371 % at
 ff_hot (1.529 %), 0 function faults (schematic pixels, extracted core,
-`signoff sim` of commit d82002c's netlists).
+`signoff sim` of the same netlists as commit d82002c).
 
 The model's row stays open: the model bench gives 2.13 % at ff_hot and
 0.81 % at sf_cold, and at tt, ss_cold and fs_hot it stops in its threshold
 search, whose trials disagree by 2.7 to 4.1 mV at FD, as `signoff/pending`
 says. The model's transfer curve in
 doc/transfer.csv and doc/plots/transfer.png is that of the earlier design
-(`make transfer`, model figures); `make transfer` runs to the end from a
-fresh clone in 28 minutes.
+(`make transfer`, model figures). `make transfer` ran to the end in
+28 minutes from a fresh clone of an earlier commit, with the model benches'
+cell lists as committed since; it was not rerun on this one.
 
 That whole `.ci/run` took 59 min 06 s on 8 cores, over the 45-minute
 target. For its first 35 minutes a past-step run and tolerance runs shared
