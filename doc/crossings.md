@@ -22,27 +22,20 @@ The settle, swing and history benches simulate the extraction of the drawn core.
 
 | Block | Row | Limit | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|
-| sink | Sink current from IBIAS, enabled (sink_current) | at least 1, at most 2 uA | 1.482 uA, met | 1.487 uA, met | 1.482 uA, met | 1.493 uA, met |
-| sink | Sink compliance, bus voltage at 95 % of its current (sink_compliance) | at most 0.3 V | 0.2487 V, met | 0.2808 V, met | 0.2487 V, met | 0.283 V, met |
-| sink | Sink awake to 99 % of its current after EN rises (sink_wake) | at most 1000 ns | 29.57 ns, met | 31.55 ns, met | 29.57 ns, met | 25.47 ns, met |
-| pixel | Pixel leakage into PD+FD over a 32 us hold (pixel_leakage) | at least -0.05, at most 0.05 pA | -0.001618 pA, met | **0.7873 pA, missed** | -0.0007451 pA, met | **0.2906 pA, missed** |
-| pixel | Pixel FD drift over a 32 us hold (pixel_hold_drift) | at least -1, at most 1 mV | 0 mV, met | 0.061 mV, met | 0 mV, met | 0.418 mV, met |
-| pixel | Pixel PD and FD reset to within 1 mV of VDDA (pixel_reset) | at most 250 ns | 26.03 ns, met | 18.15 ns, met | 23.87 ns, met | 15.92 ns, met |
+| sink | Sink current from IBIAS, enabled (sink_current) | at least 1, at most 2 uA | 1.481 uA, met | 1.486 uA, met | 1.481 uA, met | 1.492 uA, met |
+| sink | Sink compliance, bus voltage at 95 % of its current (sink_compliance) | at most 0.3 V | 0.2519 V, met | 0.2838 V, met | 0.2519 V, met | 0.2859 V, met |
+| sink | Sink awake to 99 % of its current after EN rises (sink_wake) | at most 1000 ns | 27.99 ns, met | 25.84 ns, met | 27.99 ns, met | 25.86 ns, met |
+| pixel | Pixel leakage into PD+FD over a 32 us hold (pixel_leakage) | at least -0.05, at most 0.05 pA | -0.000784 pA, met | -0.03103 pA, met | -0.0007214 pA, met | -0.03079 pA, met |
+| pixel | Pixel FD drift over a 32 us hold (pixel_hold_drift) | at least -1, at most 1 mV | -0.001 mV, met | 0.088 mV, met | 0.002 mV, met | 0.061 mV, met |
+| pixel | Pixel PD and FD reset to within 1 mV of VDDA (pixel_reset) | at most 250 ns | 21.16 ns, met | 14.12 ns, met | 19.11 ns, met | 13.01 ns, met |
 | pixel | Pixel store writes, four ones and four zeros (pixel_store) | at most 0 faults | 0 faults, met | 0 faults, met | 0 faults, met | 0 faults, met |
-| sink and sample-and-hold | Bus and sample-and-hold error 1.5 us after a full-swing step, eight pixels loading (settle) | at most 1 mV | 0.0038 mV, met | 0.0483 mV, met | 0.0151 mV, met | 0.06 mV, met |
-| pixel, sink and sample-and-hold | Column output swing (swing) | at least 0.5 V | 0.6077 V, met | 0.7115 V, met | 0.6157 V, met | 1.021 V, met |
+| sink and sample-and-hold | Bus and sample-and-hold error 1.5 us after a full-swing step, eight pixels loading (settle) | at most 1 mV | 0.012 mV, met | 0.0789 mV, met | 0.004 mV, met | 0.054 mV, met |
+| pixel, sink and sample-and-hold | Column output swing (swing) | at least 0.5 V | 0.6061 V, met | 0.7021 V, met | 0.614 V, met | 1.003 V, met |
 | comparator | Comparator decides 1 mV at the latch (comparator_decide) | at most 20 ns | 1.041 ns, met | 0.544 ns, met | 1.041 ns, met | 0.334 ns, met |
 | comparator | Preamplifier output common mode (comparator_common_mode) | at least 0.8 V | 0.9363 V, met | 1.211 V, met | 0.9363 V, met | 1.571 V, met |
 | comparator | Preamplifier gain (comparator_gain) | at least 4, at most 6 | 5.106, met | 5.548, met | 5.106, met | 5.601, met |
-| pixel and sink | Read history: an idle pixel's FD after eight reads of a neighbour, and a pixel's own FD 20 us and 40 us after its read, against undisturbed twins (history) | at most 0.5 mV | **2.513 mV, missed** | **2.74 mV, missed** | **2.962 mV, missed** | **2.837 mV, missed** |
+| pixel and sink | Read history against undisturbed twins: own FD 20 us, 40 us and 327.5 us (window 1 to T) after its read, idle FDs after eight reads of a neighbour, and every FD at the first window of a second frame (history) | at most 0.5 mV | 0.455 mV, met | 0.273 mV, met | 0.483 mV, met | 0.204 mV, met |
 
 ## 3. Rows not met
 
-The rows below failed at a crossing.
-
-- pixel_leakage at fast_hot_low: 0.7873 pA (at least -0.05, at most 0.05 pA)
-- pixel_leakage at fast_passives_high: 0.2906 pA (at least -0.05, at most 0.05 pA)
-- history at slow_cold: 2.513 mV (at most 0.5 mV)
-- history at fast_hot_low: 2.74 mV (at most 0.5 mV)
-- history at slow_passives_low: 2.962 mV (at most 0.5 mV)
-- history at fast_passives_high: 2.837 mV (at most 0.5 mV)
+Every row was met at every crossing.
