@@ -53,7 +53,9 @@ xidle_q      IB_IDLE_Q BUS_QUIET 0 idle_bias
 * ----------------------------------------------------------------------------
 * Stores set, PD and FD held at reset, every pixel read at its reset level,
 * then the release 20.25 us after that read, as the logic's preamble does.
-* The shutter stays open throughout.
+* Unlike the logic, which keeps the sink on from the read to the release,
+* the bench enables it over the read alone, on both buses alike. The
+* shutter stays open throughout.
 Vdec   DEC_S  0  pwl(0 0 3u 0 {3u+tr} {vdd} 4u {vdd} {4u+tr} 0
 +                {start2} 0 {start2+tr} {vdd} {start2+1u} {vdd} {start2+1u+tr} 0)
 Vwr    WR_S   0  pwl(0 0 3.2u 0 {3.2u+tr} {vdd} 3.5u {vdd} {3.5u+tr} 0

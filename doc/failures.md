@@ -284,7 +284,9 @@ column at tt:
   kicked the rail, whose 25 nA diode took about 1 us to recover. Resized to
   10/0.15 and 6.4/0.15 on 100 nA, 8 nA a follower either way and the rail
   back within 0.5 us, with the sink kept on into the frame's release as
-  into a checkpoint's: history 0.24 to 0.41 mV at the five corners (0.41 mV
+  into a checkpoint's. In the history bench a falling select lifts the rail
+  by 0.18 V at tt and 0.13 V at ss_cold, and 0.5 us later it is 1.1 and
+  0.5 mV above rest. History 0.24 to 0.41 mV at the five corners (0.41 mV
   at ss_cold), and the column's second frame rebuilds 2.35 % at tt (first
   2.20 %), with the octave pixels of every exponent within 0.6 % of one
   another. Kept.
