@@ -119,7 +119,7 @@ Cw_bus BUS 0 20f
 Ccmp   CMP 0 2f
 
 .save v(cmp) v(vdda) v(xpix0.fd) v(xpix1.fd) v(xpix2.fd) v(xpix3.fd)
-.save v(xpix4.fd) v(xpix5.fd) v(xpix6.fd) v(xpix7.fd)
+.save v(xpix4.fd) v(xpix5.fd) v(xpix6.fd) v(xpix7.fd) v(cmp_clk)
 
 .options klu
 .tran 2n 48.5u 0 50n
@@ -128,6 +128,7 @@ Ccmp   CMP 0 2f
 set num_threads=1
 run
 wrdata threshold.txt v(cmp) v(vdda) v(xpix0.fd) v(xpix1.fd) v(xpix2.fd) v(xpix3.fd) v(xpix4.fd) v(xpix5.fd) v(xpix6.fd) v(xpix7.fd)
+write threshold_strobe.raw v(cmp_clk) v(vdda)
 rusage totalcputime
 .endc
 .end

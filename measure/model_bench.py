@@ -17,6 +17,7 @@ from measure import model  # noqa: E402
 from measure.column import analyse, photocurrents  # noqa: E402
 from measure.ngspice import SimulationError, finish_deck, run_deck, start_deck  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
+from measure.strobe import StrobeError, check, strobe_figures  # noqa: E402
 
 MODEL_RUN = ROOT / "build/model/model_run.vvp"
 START_AFTER = 3e-6
@@ -89,14 +90,16 @@ def with_currents(text, currents):
     return text
 
 
-def threshold(folder, text, shared):
+def threshold(folder, text, shared, strobes):
     """FD at the strobe at which a released pixel's slot marks it, found in
     passes over the charge; returns it, the charge midway across the last
-    bracket, and the width over which trials disagreed."""
+    bracket, and the width over which trials disagreed. Each pass's strobe
+    record is added to strobes."""
     trials = []
     charges = np.linspace(FIRST_DROPS[0] * shared, FIRST_DROPS[1] * shared, len(STROBES))
     for number in range(THRESHOLD_PASSES):
         run_deck(folder, f"model_threshold{number + 1}", with_currents(text, charges / (STROBES - RELEASE)))
+        strobes.append(read_raw(folder / "threshold_strobe.raw"))
         rows = model.table((folder / "threshold.txt").read_text(), 20)
         trials += list(zip(charges, model.decisions(rows, STROBES), model.fd_at_strobes(rows, STROBES)))
         level, (below, above), width = model.fd_threshold(trials)
@@ -117,8 +120,9 @@ def run_model(folder, parameters_path, currents):
     return done.stdout
 
 
-def block_parameters(folder, environment, cells):
-    """The model's parameters from its block benches; writes model.params."""
+def block_parameters(folder, environment, cells, strobes):
+    """The model's parameters from its block benches; writes model.params.
+    The threshold passes' strobe records are added to strobes."""
     def bench(name):
         return with_kit(expand((ROOT / "benches" / f"{name}.sp").read_text(), environment, cells), environment)
 
@@ -138,7 +142,7 @@ def block_parameters(folder, environment, cells):
         model.table((folder / "relax.txt").read_text(), 16), ordered(photocurrents(text)),
         parameters["c_shared"], parameters["c_slope"], RELEASE)
     parameters["th_fd"], parameters["th_charge"], parameters["th_bracket"] = threshold(
-        folder, bench("model_threshold"), parameters["c_shared"])
+        folder, bench("model_threshold"), parameters["c_shared"], strobes)
     (folder / "model.params").write_text(model.parameter_file(parameters, points))
     parameters["follower_gain"] = model.follower_gain(points, parameters["vdd"])
     return parameters
@@ -183,15 +187,17 @@ def main(arguments):
         raise model.ModelError(f"unknown arguments {arguments}")
     column_text = (ROOT / "benches/column.sp").read_text()
 
+    strobes = []
     if arguments:
-        print_parameters(block_parameters(folder, environment, cells))
+        print_parameters(block_parameters(folder, environment, cells, strobes))
+        print_strobes([], strobes)
         return
 
     # The transistor column starts first and runs beside the block benches,
     # which take a tenth of its time
     column = start_deck(folder, "column", with_kit(expand(column_text, environment, cells), environment))
     try:
-        parameters = block_parameters(folder, environment, cells)
+        parameters = block_parameters(folder, environment, cells, strobes)
 
         # The model at the column bench's photocurrents
         currents = photocurrents(column_text)
@@ -204,7 +210,8 @@ def main(arguments):
     # The transistor column's second frame, which the column bench judges;
     # the model runs one frame of its own
     finish_deck(column)
-    report = analyse(read_raw(folder / "column.raw"), currents, START_AFTER)
+    vectors = read_raw(folder / "column.raw")
+    report = analyse(vectors, currents, START_AFTER)
     if report["rebuild_err_pct"] is None:
         raise model.ModelError("the transistor column did not read every pixel of its second frame")
     transistor_values = {pixel: entry["value"] for pixel, entry in report["pixels"].items()
@@ -222,11 +229,26 @@ def main(arguments):
         print(f"pixel{lit}_transistor_exp = {report['pixels'][lit]['exp']}")
         print(f"pixel{lit}_model_err_pct = {errors[lit]:.3f}")
     print_parameters(parameters)
+    print_strobes([vectors], strobes)
+
+
+def print_strobes(column, threshold):
+    """The longest steps across the transistor column's strobes and the
+    threshold passes', each held to the strobe's limit."""
+    risings = []
+    if column:
+        lines, rising = strobe_figures(column, "v(xcol.cmp_clk)", START_AFTER, prefix="column_strobe")
+        print("\n".join(lines))
+        risings.append(rising)
+    lines, rising = strobe_figures(threshold, "v(cmp_clk)", START_AFTER, prefix="threshold_strobe")
+    print("\n".join(lines))
+    for rising in risings + [rising]:
+        check(rising)
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (model.ModelError, SimulationError, KeyError, OSError) as error:
+    except (model.ModelError, SimulationError, StrobeError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.column import SURE_MARK, ColumnError  # noqa: E402
 from measure.ngspice import refuse_log, run_deck  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
+from measure.strobe import StrobeError, check, strobe_figures  # noqa: E402
 from measure.window4 import analyse, figures  # noqa: E402
 
 # The logic is held in reset until 3 us; nothing before counts
@@ -57,12 +58,13 @@ def simulate(folder, name, deck_text, t_stop):
     return vectors
 
 
-def place(folder, deck_text, report, t_stop):
+def place(folder, deck_text, report, t_stop, records):
     """Rerun the deck until the placed pixel's drop is within PLACED_BAND of 130 mV.
 
     The drop follows the photocurrent, so c_pixel is first scaled by the
     drop's error, then set by the secant through the last two passes.
-    Returns the last pass's report, its c_pixel and the number of passes.
+    Each pass's record is added to records. Returns the last pass's report,
+    its c_pixel and the number of passes.
     """
     tried = [(parameter(deck_text, "c_pixel", "f"), placed_drop(report))]
     while abs(tried[-1][1] - SURE_MARK) > PLACED_BAND:
@@ -78,6 +80,7 @@ def place(folder, deck_text, report, t_stop):
             farads = c_b + (SURE_MARK - d_b) * (c_b - c_a) / (d_b - d_a)
         name = f"window4_pass{len(tried) + 1}"
         vectors = simulate(folder, name, with_capacitance(deck_text, farads, f"{name}.raw"), t_stop)
+        records.append(vectors)
         report = analyse(vectors, START_AFTER, PLACED_PIXEL)
         tried.append((farads, placed_drop(report)))
     return report, tried[-1][0], len(tried)
@@ -88,8 +91,9 @@ def main():
     deck_text = (folder / "run.sp").read_text()
     refuse_log(folder / "run.log")
     t_stop = parameter(deck_text, "t_stop", "u")
-    report = analyse(read_raw(folder / FIRST_RAW), START_AFTER, PLACED_PIXEL)
-    report, farads, passes = place(folder, deck_text, report, t_stop)
+    records = [read_raw(folder / FIRST_RAW)]
+    report = analyse(records[0], START_AFTER, PLACED_PIXEL)
+    report, farads, passes = place(folder, deck_text, report, t_stop, records)
 
     for line in figures(report, PLACED_PIXEL):
         print(line)
@@ -100,6 +104,14 @@ def main():
     print(f"w4_pixel{PLACED_PIXEL}_strobe_us = {1e6 * strobe:.4f}")
     print(f"w4_passes = {passes}")
 
+    # Every pass decides, so every pass's strobes are held to the step
+    lines, rising = strobe_figures(records, "v(xcol.cmp_clk)", START_AFTER, prefix="w4_strobe")
+    print("\n".join(lines))
+    check(rising)
+
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except StrobeError as error:
+        sys.exit(f"window-4 bench: {error}")
