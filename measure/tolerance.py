@@ -28,6 +28,9 @@ FIGURES = {
 }
 
 
+# Cells of a table row
+COLUMNS = 10
+
 # Time-outs of the tighter runs, against the configuration's
 TIGHTER_PATIENCE = 3
 
@@ -213,6 +216,20 @@ def setting(bench, option):
         return option_value(config["spice"]["options"], option)
 
 
+def source_commit():
+    """The commit the runs were made on, and whether tracked files differed from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ToleranceError(f"git could not name the commit: {error}") from error
+    if not head:
+        raise ToleranceError("git named no commit")
+    return f"{head} with uncommitted changes" if changed else head
+
+
 def _power(value):
     return re.sub(r"e([-+])0*(\d)", r"e\1\2", f"{value:.0e}")
 
@@ -237,6 +254,7 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(*job, reuse=args.reuse), jobs)))
 
+    commit = source_commit()
     rows = []
     for bench, corner, option in cases:
         base, base_seconds = results[(bench, corner, "")]
@@ -248,12 +266,15 @@ def main():
             verdict = verdict_of(base[figure], tight[figure], kind, bound)
             rows.append(f"| {bench} | {corner} | {option} {_power(value)} against {_power(value / 10)} | {figure} "
                         f"| {base[figure]:g} | {tight[figure]:g} | {margin(tight[figure], kind, bound):g} "
-                        f"| {verdict} | {_seconds(base_seconds)} / {_seconds(tight_seconds)} |")
+                        f"| {verdict} | {_seconds(base_seconds)} / {_seconds(tight_seconds)} | {commit} |")
 
     table = Path(args.table)
     old = table.read_text().splitlines() if table.exists() else []
     kept = [line for line in old if line.startswith("| ") and not line.startswith("| Bench")
             and not any(line.startswith(f"| {b} | {c} | {o} ") for b, c, o in cases)]
+    for line in kept:
+        if line.count(" | ") != COLUMNS - 1:
+            raise ToleranceError(f"a kept row of {table} has no commit: {line}")
     header = [
         "# Simulator tolerances",
         "",
@@ -263,9 +284,11 @@ def main():
         "setting and once ten times tighter, the rest unchanged. A setting stands where its",
         "figure lies within a tenth of the margin that the tighter run leaves to the limit.",
         "A row missed at both settings has no margin, and only the two figures are given.",
+        "Each row names the commit whose design and benches it ran; a row marked as an earlier",
+        "design was not rerun on a later one.",
         "",
-        "| Bench | Corner | Option | Figure | At setting | Tighter | Margin left | Verdict | ngspice time (s) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Bench | Corner | Option | Figure | At setting | Tighter | Margin left | Verdict | ngspice time (s) | Commit |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     table.write_text("\n".join(header + sorted(kept + rows)) + "\n")
     print("\n".join(rows))

@@ -102,3 +102,28 @@ def test_a_command_bench_is_tightened_through_the_configuration(tmp_path, monkey
     assert tolerance.setting("model", "reltol") == 1e-4
     base = tolerance.variant_config("model", "tt", "").read_text()
     assert 'options = "reltol=1e-4 gmin=1e-15"' in base
+
+
+def test_rows_name_their_commit(monkeypatch):
+    class Done:
+        def __init__(self, stdout):
+            self.stdout = stdout
+
+    def git(answers):
+        def run(arguments, **_):
+            return Done(answers[arguments[1]])
+        return run
+
+    monkeypatch.setattr(tolerance.subprocess, "run", git({"rev-parse": "abc1234\n", "status": ""}))
+    assert tolerance.source_commit() == "abc1234"
+    monkeypatch.setattr(tolerance.subprocess, "run", git({"rev-parse": "abc1234\n", "status": " M benches/column.sp\n"}))
+    assert tolerance.source_commit() == "abc1234 with uncommitted changes"
+    monkeypatch.setattr(tolerance.subprocess, "run", git({"rev-parse": "\n", "status": ""}))
+    with pytest.raises(ToleranceError):
+        tolerance.source_commit()
+
+    def fails(arguments, **_):
+        raise tolerance.subprocess.CalledProcessError(128, arguments)
+    monkeypatch.setattr(tolerance.subprocess, "run", fails)
+    with pytest.raises(ToleranceError):
+        tolerance.source_commit()

@@ -9,65 +9,65 @@ A row missed at both settings has no margin, and only the two figures are given.
 
 | Bench | Corner | Option | Figure | At setting | Tighter | Margin left | Verdict | ngspice time (s) |
 |---|---|---|---|---|---|---|---|---|
-| column | fs_hot | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 498 / 514 |
-| column | fs_hot | gmin 1e-15 against 1e-16 | power_uw | 0.7632 | 0.7624 | 10.2376 | agrees | 498 / 514 |
-| column | fs_hot | gmin 1e-15 against 1e-16 | rebuild_err_pct | 3.068 | 3.31 | 3.69 | agrees | 498 / 514 |
-| column | fs_hot | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 498 / 1845 |
-| column | fs_hot | reltol 1e-3 against 1e-4 | power_uw | 0.7632 | 0.7639 | 10.2361 | agrees | 498 / 1845 |
-| column | fs_hot | reltol 1e-3 against 1e-4 | rebuild_err_pct | 3.068 | 3.285 | 3.715 | agrees | 498 / 1845 |
-| column | tt | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 523 / 494 |
-| column | tt | gmin 1e-15 against 1e-16 | power_uw | 0.8429 | 0.8432 | 10.1568 | agrees | 523 / 494 |
-| column | tt | gmin 1e-15 against 1e-16 | rebuild_err_pct | 1.381 | 1.32 | 5.68 | agrees | 523 / 494 |
-| column | tt | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 523 / 1985 |
-| column | tt | reltol 1e-3 against 1e-4 | power_uw | 0.8429 | 0.8438 | 10.1562 | agrees | 523 / 1985 |
-| column | tt | reltol 1e-3 against 1e-4 | rebuild_err_pct | 1.381 | 1.433 | 5.567 | agrees | 523 / 1985 |
-| history | ss_cold | reltol 1e-5 against 1e-6 | history_mv | 0.406 | 0.081 | 0.419 | differs | - / - |
-| history | tt | reltol 1e-5 against 1e-6 | history_mv | 0.276 | 0.093 | 0.407 | differs | - / - |
-| inl | sf_cold | gmin 1e-15 against 1e-16 | inl_pct | 0.671 | 0.671 | 0.329 | agrees | - / - |
-| inl | sf_cold | reltol 1e-4 against 1e-5 | inl_pct | 0.671 | 0.6685 | 0.3315 | agrees | - / - |
-| inl | tt | gmin 1e-15 against 1e-16 | inl_pct | 0.1898 | 0.1898 | 0.8102 | agrees | - / - |
-| inl | tt | reltol 1e-4 against 1e-5 | inl_pct | 0.257 | 0.2558 | 0.7442 | agrees | - / - |
-| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | decide_ns | 1.041 | 1.041 | 18.959 | agrees | - / - |
-| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - |
-| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | decide_ns | 1.041 | 1.035 | 18.965 | agrees | - / - |
-| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - |
-| latch_decide | tt | gmin 1e-15 against 1e-16 | decide_ns | 0.52 | 0.52 | 19.48 | agrees | - / - |
-| latch_decide | tt | gmin 1e-15 against 1e-16 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - |
-| latch_decide | tt | reltol 1e-4 against 1e-5 | decide_ns | 0.52 | 0.521 | 19.479 | agrees | - / - |
-| latch_decide | tt | reltol 1e-4 against 1e-5 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - |
-| model | tt | gmin 1e-15 against 1e-16 | model_err_pct | 2.928 | 3.203 | -1.203 | row missed at both | - / - |
-| model | tt | reltol 1e-4 against 1e-5 | model_err_pct | 2.928 | 2.886 | -0.886 | row missed at both | - / - |
-| offset | tt | gmin 1e-15 against 1e-16 | offset_mv | 2.84 | 2.84 | 7.16 | agrees | - / - |
-| offset | tt | reltol 1e-4 against 1e-5 | offset_mv | 2.84 | 2.81 | 7.19 | agrees | - / - |
-| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - |
-| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - |
-| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.274 | 0.273 | 0.727 | agrees | - / - |
-| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - |
-| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.087 | 0.088 | 0.912 | agrees | - / - |
-| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | leak_total_pa | -0.0310097 | -0.031731 | 0.018269 | agrees | - / - |
-| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - |
-| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | leak_total_pa | 0.38636 | 0.38636 | -0.33636 | row missed at both | - / - |
-| pixel_leak | tt | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.005 | 0.004 | 0.996 | agrees | - / - |
-| pixel_leak | tt | abstol 1e-15 against 1e-16 | leak_total_pa | 0.03238 | 0.033189 | 0.016811 | agrees | - / - |
-| pixel_leak | tt | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.005 | 0.004 | 0.996 | agrees | - / - |
-| pixel_leak | tt | gmin 1e-16 against 1e-17 | leak_total_pa | 0.03238 | 0.03319 | 0.01681 | agrees | - / - |
-| pixel_leak | tt | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.005 | 0.005 | 0.995 | agrees | - / - |
-| pixel_leak | tt | reltol 1e-5 against 1e-6 | leak_total_pa | 0.03238 | 0.03319 | 0.01681 | agrees | - / - |
-| pixel_leak | tt | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.005 | 0.005 | 0.995 | agrees | - / - |
-| pixel_leak | tt | vntol 1e-7 against 1e-8 | leak_total_pa | 0.03238 | 0.03238 | 0.01762 | agrees | - / - |
-| settle | fs_hot | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0928 | 0.0928 | 0.9072 | agrees | - / - |
-| settle | fs_hot | reltol 1e-4 against 1e-5 | settle_err_mv | 0.0928 | 0.0933 | 0.9067 | agrees | - / - |
-| settle | tt | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0004 | 0.0001 | 0.9999 | agrees | - / - |
-| settle | tt | reltol 1e-4 against 1e-5 | settle_err_mv | 0.091 | 0.005 | 0.995 | agrees | - / - |
-| swing | sf_cold | gmin 1e-15 against 1e-16 | swing_v | 0.5876 | 0.5876 | 0.0876 | agrees | - / - |
-| swing | sf_cold | reltol 1e-4 against 1e-5 | swing_v | 0.5876 | 0.5875 | 0.0875 | agrees | - / - |
-| swing | tt | gmin 1e-15 against 1e-16 | swing_v | 0.816 | 0.816 | 0.316 | agrees | - / - |
-| swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.8113 | 0.8112 | 0.3112 | agrees | - / - |
-| window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 207.84 | 208.07 | 211.93 | agrees | 101 / 76 |
-| window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 101 / 76 |
-| window4 | ss_cold | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 207.84 | 208.09 | 211.91 | agrees | 101 / 252 |
-| window4 | ss_cold | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 101 / 252 |
-| window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.82 | 206.84 | 213.16 | agrees | 69 / 51 |
-| window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 69 / 51 |
-| window4 | tt | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 208.06 | 208.57 | 211.43 | agrees | 94 / 445 |
-| window4 | tt | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 94 / 445 |
+| column | fs_hot | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 498 / 514 | 5a21773, earlier design |
+| column | fs_hot | gmin 1e-15 against 1e-16 | power_uw | 0.7632 | 0.7624 | 10.2376 | agrees | 498 / 514 | 5a21773, earlier design |
+| column | fs_hot | gmin 1e-15 against 1e-16 | rebuild_err_pct | 3.068 | 3.31 | 3.69 | agrees | 498 / 514 | 5a21773, earlier design |
+| column | fs_hot | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 498 / 1845 | 5a21773, earlier design |
+| column | fs_hot | reltol 1e-3 against 1e-4 | power_uw | 0.7632 | 0.7639 | 10.2361 | agrees | 498 / 1845 | 5a21773, earlier design |
+| column | fs_hot | reltol 1e-3 against 1e-4 | rebuild_err_pct | 3.068 | 3.285 | 3.715 | agrees | 498 / 1845 | 5a21773, earlier design |
+| column | tt | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 523 / 494 | 5a21773, earlier design |
+| column | tt | gmin 1e-15 against 1e-16 | power_uw | 0.8429 | 0.8432 | 10.1568 | agrees | 523 / 494 | 5a21773, earlier design |
+| column | tt | gmin 1e-15 against 1e-16 | rebuild_err_pct | 1.381 | 1.32 | 5.68 | agrees | 523 / 494 | 5a21773, earlier design |
+| column | tt | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 523 / 1985 | 5a21773, earlier design |
+| column | tt | reltol 1e-3 against 1e-4 | power_uw | 0.8429 | 0.8438 | 10.1562 | agrees | 523 / 1985 | 5a21773, earlier design |
+| column | tt | reltol 1e-3 against 1e-4 | rebuild_err_pct | 1.381 | 1.433 | 5.567 | agrees | 523 / 1985 | 5a21773, earlier design |
+| history | ss_cold | reltol 1e-5 against 1e-6 | history_mv | 0.406 | 0.081 | 0.419 | differs | - / - | 1e53f38 |
+| history | tt | reltol 1e-5 against 1e-6 | history_mv | 0.276 | 0.093 | 0.407 | differs | - / - | 1e53f38 |
+| inl | sf_cold | gmin 1e-15 against 1e-16 | inl_pct | 0.671 | 0.671 | 0.329 | agrees | - / - | a3bd52b, earlier design |
+| inl | sf_cold | reltol 1e-4 against 1e-5 | inl_pct | 0.671 | 0.6685 | 0.3315 | agrees | - / - | a3bd52b, earlier design |
+| inl | tt | gmin 1e-15 against 1e-16 | inl_pct | 0.1898 | 0.1898 | 0.8102 | agrees | - / - | a3bd52b, earlier design |
+| inl | tt | reltol 1e-4 against 1e-5 | inl_pct | 0.257 | 0.2558 | 0.7442 | agrees | - / - | 1e53f38 |
+| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | decide_ns | 1.041 | 1.041 | 18.959 | agrees | - / - | a3bd52b, earlier design |
+| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - | a3bd52b, earlier design |
+| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | decide_ns | 1.041 | 1.035 | 18.965 | agrees | - / - | a3bd52b, earlier design |
+| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - | a3bd52b, earlier design |
+| latch_decide | tt | gmin 1e-15 against 1e-16 | decide_ns | 0.52 | 0.52 | 19.48 | agrees | - / - | a3bd52b, earlier design |
+| latch_decide | tt | gmin 1e-15 against 1e-16 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - | a3bd52b, earlier design |
+| latch_decide | tt | reltol 1e-4 against 1e-5 | decide_ns | 0.52 | 0.521 | 19.479 | agrees | - / - | a3bd52b, earlier design |
+| latch_decide | tt | reltol 1e-4 against 1e-5 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - | a3bd52b, earlier design |
+| model | tt | gmin 1e-15 against 1e-16 | model_err_pct | 2.928 | 3.203 | -1.203 | row missed at both | - / - | 5a21773, earlier design |
+| model | tt | reltol 1e-4 against 1e-5 | model_err_pct | 2.928 | 2.886 | -0.886 | row missed at both | - / - | 5a21773, earlier design |
+| offset | tt | gmin 1e-15 against 1e-16 | offset_mv | 2.84 | 2.84 | 7.16 | agrees | - / - | a3bd52b, earlier design |
+| offset | tt | reltol 1e-4 against 1e-5 | offset_mv | 2.84 | 2.81 | 7.19 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - | a3bd52b, earlier design |
+| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.274 | 0.273 | 0.727 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - | a3bd52b, earlier design |
+| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.087 | 0.088 | 0.912 | agrees | - / - | 1e53f38 |
+| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | leak_total_pa | -0.0310097 | -0.031731 | 0.018269 | agrees | - / - | 1e53f38 |
+| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | leak_total_pa | 0.38636 | 0.38636 | -0.33636 | row missed at both | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.005 | 0.004 | 0.996 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | abstol 1e-15 against 1e-16 | leak_total_pa | 0.03238 | 0.033189 | 0.016811 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.005 | 0.004 | 0.996 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | gmin 1e-16 against 1e-17 | leak_total_pa | 0.03238 | 0.03319 | 0.01681 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.005 | 0.005 | 0.995 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | reltol 1e-5 against 1e-6 | leak_total_pa | 0.03238 | 0.03319 | 0.01681 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.005 | 0.005 | 0.995 | agrees | - / - | a3bd52b, earlier design |
+| pixel_leak | tt | vntol 1e-7 against 1e-8 | leak_total_pa | 0.03238 | 0.03238 | 0.01762 | agrees | - / - | a3bd52b, earlier design |
+| settle | fs_hot | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0928 | 0.0928 | 0.9072 | agrees | - / - | a3bd52b, earlier design |
+| settle | fs_hot | reltol 1e-4 against 1e-5 | settle_err_mv | 0.0928 | 0.0933 | 0.9067 | agrees | - / - | a3bd52b, earlier design |
+| settle | tt | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0004 | 0.0001 | 0.9999 | agrees | - / - | a3bd52b, earlier design |
+| settle | tt | reltol 1e-4 against 1e-5 | settle_err_mv | 0.091 | 0.005 | 0.995 | agrees | - / - | 1e53f38 |
+| swing | sf_cold | gmin 1e-15 against 1e-16 | swing_v | 0.5876 | 0.5876 | 0.0876 | agrees | - / - | a3bd52b, earlier design |
+| swing | sf_cold | reltol 1e-4 against 1e-5 | swing_v | 0.5876 | 0.5875 | 0.0875 | agrees | - / - | a3bd52b, earlier design |
+| swing | tt | gmin 1e-15 against 1e-16 | swing_v | 0.816 | 0.816 | 0.316 | agrees | - / - | a3bd52b, earlier design |
+| swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.8113 | 0.8112 | 0.3112 | agrees | - / - | 1e53f38 |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 207.84 | 208.07 | 211.93 | agrees | 101 / 76 | 5a21773, earlier design |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 101 / 76 | 5a21773, earlier design |
+| window4 | ss_cold | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 207.84 | 208.09 | 211.91 | agrees | 101 / 252 | 5a21773, earlier design |
+| window4 | ss_cold | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 101 / 252 | 5a21773, earlier design |
+| window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.82 | 206.84 | 213.16 | agrees | 69 / 51 | 5a21773, earlier design |
+| window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 69 / 51 | 5a21773, earlier design |
+| window4 | tt | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 208.06 | 208.57 | 211.43 | agrees | 94 / 445 | 1e53f38 |
+| window4 | tt | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 94 / 445 | 1e53f38 |
