@@ -113,9 +113,14 @@ doc/plots/core_layout.png: build/layout/core.gds layout/plot_core.py
 test: setup
 	$(PYTHON) -m pytest -q measure/tests
 
+# The core's configuration runs beside the column's, whose long transients
+# hold the cores longest; its log is printed after the column's verdict
 signoff: all
-	signoff run signoff/column.toml
-	signoff run signoff/core.toml
+	@mkdir -p build
+	@signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core=$$!; \
+	  signoff run signoff/column.toml; column=$$?; \
+	  wait $$core; status=$$?; cat build/core_signoff.log; \
+	  test $$column -eq 0 && test $$status -eq 0
 
 check: setup all test signoff
 
@@ -213,29 +218,40 @@ flow:
 	sh flow/run.sh
 
 # ----------------------------------------------------------------------------
-# Column runs with pixels just past an exponent step, outside CI
+# Column runs with other photocurrents, outside CI
 # ----------------------------------------------------------------------------
-# A pixel just past a step has the smallest mantissa of its exponent, so an
-# offset weighs most on it. Each corner's deck is benches/column.sp with the
-# photocurrents of tests/cases/past_step.currents in place of its own.
+# Each case's deck at a corner is benches/column.sp with the photocurrents of
+# tests/cases/CASE.currents in place of its own, run by tests/cases/CASE.toml.
+# past-step: a pixel just past a step has the smallest mantissa of its
+# exponent, so an offset weighs most on it. range: the ends of the
+# datasheet's photocurrent range, 0.5 and 200 pA.
 PAST_STEP_CORNERS := tt ff_hot
+RANGE_CORNERS     := tt
 
-.PHONY: past-step
+.PHONY: past-step range
 
 past-step: setup all
+	@$(MAKE) --no-print-directory column-case CASE=past_step CASE_CORNERS="$(PAST_STEP_CORNERS)"
+
+range: setup all
+	@$(MAKE) --no-print-directory column-case CASE=range CASE_CORNERS="$(RANGE_CORNERS)"
+
+.PHONY: column-case
+
+column-case:
 	@mkdir -p build/cases
-	@for corner in $(PAST_STEP_CORNERS); do \
-	  deck=build/cases/past_step_$$corner.sp; cp benches/column.sp $$deck; \
-	  grep "^$$corner " tests/cases/past_step.currents | while read name pixel current; do \
+	@for corner in $(CASE_CORNERS); do \
+	  deck=build/cases/$(CASE)_$$corner.sp; cp benches/column.sp $$deck; \
+	  grep "^$$corner " tests/cases/$(CASE).currents | while read name pixel current; do \
 	    sed -i "s/^xpd$$pixel PD$$pixel 0 photodiode iph=.*/xpd$$pixel PD$$pixel 0 photodiode iph=$$current/" $$deck; \
 	    grep -q "^xpd$$pixel PD$$pixel 0 photodiode iph=$$current\$$" $$deck || { echo "pixel $$pixel not set in $$deck"; exit 1; }; \
 	  done || exit 1; \
 	done
-	@for corner in $(PAST_STEP_CORNERS); do \
-	  signoff sim tests/cases/past_step.toml past_step_$$corner --corner $$corner \
-	    > build/cases/past_step_$$corner.log 2>&1 & \
+	@for corner in $(CASE_CORNERS); do \
+	  signoff sim tests/cases/$(CASE).toml $(CASE)_$$corner --corner $$corner \
+	    > build/cases/$(CASE)_$$corner.log 2>&1 & \
 	done; wait
-	@for corner in $(PAST_STEP_CORNERS); do \
+	@for corner in $(CASE_CORNERS); do \
 	  echo "$$corner:"; \
-	  $(PYTHON) measure/column_table.py build/signoff/past_step.sim.past_step_$$corner/spec/past_step_$$corner/$$corner/post.log || exit 1; \
+	  $(PYTHON) measure/column_table.py build/signoff/$(CASE).sim.$(CASE)_$$corner/spec/$(CASE)_$$corner/$$corner/post.log || exit 1; \
 	done
