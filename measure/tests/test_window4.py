@@ -260,19 +260,24 @@ def fake_passes(monkeypatch, drop_of):
 def test_placing_corrects_a_drop_with_an_offset(monkeypatch):
     # drop = 0.13 at 22 fF, plus 4 mV that the capacitance does not scale
     asked = fake_passes(monkeypatch, lambda farads: 0.126 * farads / 22e-15 + 0.004)
-    report, farads, passes = post.place(None, DECK, {"pixels": {0: {"drop": 0.126 * 25.76 / 22 + 0.004}}}, 47.5e-6)
+    records = ["first"]
+    report, farads, passes = post.place(None, DECK, {"pixels": {0: {"drop": 0.126 * 25.76 / 22 + 0.004}}},
+                                        47.5e-6, records)
     assert report["pixels"][0]["drop"] == pytest.approx(0.130, abs=post.PLACED_BAND)
     assert farads == pytest.approx(22e-15, rel=1e-3)
     assert passes == len(asked) + 1 <= post.MOST_PASSES
+    # every pass's record is kept for the strobe check
+    assert records == ["first"] + asked
 
 
 def test_placing_needs_no_rerun_when_the_first_pass_is_in_band(monkeypatch):
     asked = fake_passes(monkeypatch, lambda farads: 0.0)
-    _, farads, passes = post.place(None, DECK, {"pixels": {0: {"drop": 0.1302}}}, 47.5e-6)
-    assert passes == 1 and not asked and farads == pytest.approx(25.76e-15)
+    records = []
+    _, farads, passes = post.place(None, DECK, {"pixels": {0: {"drop": 0.1302}}}, 47.5e-6, records)
+    assert passes == 1 and not asked and not records and farads == pytest.approx(25.76e-15)
 
 
 def test_placing_that_never_reaches_130_mv_fails(monkeypatch):
     fake_passes(monkeypatch, lambda farads: 0.100 + 1e-3 * (farads > 30e-15))
     with pytest.raises(ColumnError):
-        post.place(None, DECK, {"pixels": {0: {"drop": 0.100}}}, 47.5e-6)
+        post.place(None, DECK, {"pixels": {0: {"drop": 0.100}}}, 47.5e-6, [])
