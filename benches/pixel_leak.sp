@@ -32,7 +32,7 @@ xout out diode vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * Bus: the sink, off during integration as between windows, and on for the FD
 * hold, where a second pixel drives the bus as in readout. Between windows the
 * column's idle bias holds the bus: its keeper and the select drivers' low
-* rail, from the always-on 10 nA idle reference.
+* rail, from the always-on 100 nA idle reference.
 xmirror ibias vdda bench_mirror ibias={ibias}
 xsink bus ibias en vdda vss sink
 ven en_s 0 pwl(0 0 100u 0 '100u+tr' {vdd})

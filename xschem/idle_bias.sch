@@ -15,13 +15,14 @@ copy of the select's fingers. 100 nA keeps the rail
 stiff: a falling select line dumps about 70 fC into it,
 and the rail is back within 0.5 us, before the release
 that follows a window's last slot} 100 -240 0 0 0.2 0.2 {}
-T {6.4/0.15 lvt keeper in two fingers: sinks 64 nA from
-the bus. With the sink off the bus rises until the eight
-idle selects share it, 8 nA each, close to where the
-sink's floor holds the bus when it is on, so an idle
-follower keeps its current either way, and its source
-settles within the 250 ns between a checkpoint's reset
-and its release} 640 -240 0 0 0.2 0.2 {}
+T {6.4/0.15 lvt keeper in two fingers, sized for 64 nA
+from the bus, 8 nA an idle follower. Its drain sits at
+the low bus (0.14 to 0.19 V) and the diode's at 0.28 to
+0.45 V, and at L = 0.15 um that sets the current: the
+idle bench measures 27 to 71 nA, 1.4 to 20 nA a
+follower over the corners, with the sink on or off.
+A source reset at a checkpoint settles to 1 mV in 0.76
+to 1.06 us, after the release} 640 -240 0 0 0.2 0.2 {}
 N 0 -420 420 -420 {lab=SEL_LO}
 N 420 -420 420 -380 {lab=SEL_LO}
 N 420 -380 420 -330 {lab=SEL_LO}
