@@ -187,21 +187,33 @@ def ngspice_seconds(config, bench, corner):
 
 
 def run(bench, corner, option, reuse=False):
+    """A run's figures, its ngspice time and the commit it ran on."""
     config = variant_config(bench, corner, option)
     output = config.with_suffix(".out")
     if not (reuse and output.exists()):
+        commit = source_commit()
         samples = [] if bench in SAMPLED else ["--samples", "0"]
         result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, *samples],
                                 capture_output=True, text=True)
-        output.write_text(result.stdout + result.stderr)
-    figures = parse_figures(output.read_text(), bench, corner)
+        output.write_text(f"commit = {commit}\n" + result.stdout + result.stderr)
+    text = output.read_text()
+    commit = run_commit(text, output)
+    figures = parse_figures(text, bench, corner)
     # signoff sim cuts a long line short; the run's own logs hold the rest
     for log in ("run.log", "post.log"):
         path = run_folder(config, bench, corner) / log
         if path.exists():
             for name, value in logged_figures(path.read_text()).items():
                 figures.setdefault(name, value)
-    return figures, ngspice_seconds(config, bench, corner)
+    return figures, ngspice_seconds(config, bench, corner), commit
+
+
+def run_commit(text, output):
+    """The commit that a run's output names on its first line."""
+    match = re.match(r"commit = (\S.*)\n", text)
+    if not match:
+        raise ToleranceError(f"{output} names no commit")
+    return match.group(1).strip()
 
 
 def setting(bench, option):
@@ -254,11 +266,11 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(*job, reuse=args.reuse), jobs)))
 
-    commit = source_commit()
     rows = []
     for bench, corner, option in cases:
-        base, base_seconds = results[(bench, corner, "")]
-        tight, tight_seconds = results[(bench, corner, option)]
+        base, base_seconds, base_commit = results[(bench, corner, "")]
+        tight, tight_seconds, tight_commit = results[(bench, corner, option)]
+        commit = base_commit if base_commit == tight_commit else f"{base_commit} / {tight_commit}"
         value = setting(bench, option)
         for figure, kind, bound in FIGURES[bench]:
             if not all(isinstance(result.get(figure), float) for result in (base, tight)):

@@ -127,3 +127,14 @@ def test_rows_name_their_commit(monkeypatch):
     monkeypatch.setattr(tolerance.subprocess, "run", fails)
     with pytest.raises(ToleranceError):
         tolerance.source_commit()
+
+
+def test_a_run_names_its_commit_on_its_first_line(tmp_path):
+    output = tmp_path / "tol.out"
+    assert tolerance.run_commit("commit = abc1234\nsettle tt: settle_err_mv=0.1\n", output) == "abc1234"
+    assert tolerance.run_commit("commit = abc1234 with uncommitted changes\n", output) == \
+        "abc1234 with uncommitted changes"
+    with pytest.raises(ToleranceError):
+        tolerance.run_commit("settle tt: settle_err_mv=0.1\ncommit = abc1234\n", output)
+    with pytest.raises(ToleranceError):
+        tolerance.run_commit("", output)
