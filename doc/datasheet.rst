@@ -46,11 +46,11 @@ The block diagram below shows the signal path.
 An unselected follower's source is held at a defined current by the idle
 bias. A diode-connected copy of the select on the always-on reference IB_IDLE
 sets the select drivers' low level, and a keeper mirrored from it holds the
-bus where the eight idle selects share its current, about 8 nA each, whether
-the sink is on or off. A source that a read or a reset has pulled down then
-settles within the 250 ns between a checkpoint's reset and its release, so
-every release and the transfer find every source in the same state, and a
-pixel carries no history of its reads into its mantissa.
+bus where the eight idle selects share its current. A source that a read has
+pulled down then settles long before the next release or the transfer, so a
+pixel carries no history of its reads into its mantissa. The idle current
+and the settling of a source that a checkpoint's reset lifts are given in
+section 3.
 
 2. Pins
 =======
@@ -133,6 +133,76 @@ in section 5 lie at their ends.
    * - Corners
      - tt; ss 1.62 V 0 C; ff 1.98 V 70 C; sf 1.62 V 0 C; fs 1.62 V 70 C
      - slow and fast corners with resistors and capacitors low and high
+
+The idle bias's currents were measured by the idle bench
+(benches/idle.sp, `signoff sim signoff/column.toml idle` at each corner,
+outside CI, on the netlists of commit 350729a: schematic pixels, idle bias and
+drivers, extracted core). It reads each of eight unselected followers through
+its own 0 V source between windows, with the sink off and then on, and resets
+a pixel whose FD sat 360 mV below reset in the logic's checkpoint timing. The
+table below gives the current of an idle follower at reset level, the
+keeper's current and the bus, and how long the reset pixel's source takes to
+come within 1 mV of its final level after RST_N_PIX falls. The release comes
+375 ns after RST_N_PIX falls, so the source is still settling then, and FD
+moves up by the amount in the last row after the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - idle follower at reset level, sink off (nA)
+     - 5.14
+     - 3.57
+     - 9.59
+     - 4.40
+     - 6.32
+   * - idle follower at reset level, sink on (nA)
+     - 6.27
+     - 2.13
+     - 20.26
+     - 5.76
+     - 4.89
+   * - keeper, sink off / on (nA)
+     - 38.2 / 37.6
+     - 26.8 / 27.7
+     - 70.6 / 65.4
+     - 32.6 / 31.9
+     - 47.4 / 48.3
+   * - bus, sink off / on (V)
+     - 0.160 / 0.153
+     - 0.136 / 0.151
+     - 0.193 / 0.163
+     - 0.145 / 0.137
+     - 0.164 / 0.173
+   * - source within 1 mV after RST_N_PIX falls (ns)
+     - 957
+     - 1055
+     - 763
+     - 935
+     - 913
+   * - source below its final level at the release (mV)
+     - 18.4
+     - 8.2
+     - 17.0
+     - 19.2
+     - 11.2
+   * - FD move after the release (mV)
+     - 1.52
+     - 0.60
+     - 1.57
+     - 1.59
+     - 0.91
+
+A lit pixel's follower carries less than one at reset level (17 % less at
+130 mV below reset and 39 % less at 360 mV at tt, sink off). The keeper was
+sized for 64 nA, 8 nA a follower either way; its drain sits at the low bus
+and at L = 0.15 um its current follows that voltage (Design failures, "Idle
+followers' current set by the low bus").
 
 4. Timing of a frame
 ====================

@@ -372,7 +372,10 @@ no run covers them yet.
        corner, so its source settles within 250 ns of a read or a reset;
        the history bench measures to T and into a second frame.
      - history row at every corner: 0.236 to 0.406 mV (worst at ss_cold), met. Column rebuild of both
-       frames at every corner in the README.
+       frames at every corner in the README. The idle bench measures 2.1 to
+       20.3 nA an idle follower at reset level, not 8 nA, and a source reset
+       at a checkpoint settles 0.76 to 1.06 us after the reset begins, after
+       its release; that budget stands in signoff/pending.
    * - 16
      - The datasheet plots and ``make transfer`` import matplotlib, which
        requirements.txt did not install.

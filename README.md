@@ -10,11 +10,14 @@ pixel is read once, and the column rebuilds it as
 Value = (Man - Man_dark) * 2^EXP, EXP 0 to 4, with the eighth pixel dark. That
 is 24 dB more range than one integration gives.
 
-Every unselected pixel's follower is held at a defined current of about
-8 nA by an idle bias, so a read or a reset leaves nothing behind at the next
-release or at the transfer, and every frame starts from the same state: the
-pixel forgets its reads. The column is judged on the second of two frames run
-back to back, as it runs in use.
+Every unselected pixel's follower is held at a defined current by an idle
+bias, 1.4 to 20 nA over the corners with the sink on or off (the idle
+bench), so a read leaves nothing behind at the next release or at the
+transfer, and every frame starts from the same state: the pixel forgets its
+reads. A source that a checkpoint's reset lifts settles to 1 mV 0.76 to
+1.06 us after the reset begins, after its release (Design failures, "Idle
+followers' current set by the low bus"). The column is judged on the second
+of two frames run back to back, as it runs in use.
 
 Every switch is a kit transistor, the logic runs in the column transient
 through ngspice's d_cosim, and the clock (1.1 ns edges) and bias currents

@@ -433,3 +433,29 @@ select driver pulling low to VSS instead of the idle rail, 0.45 mV. So the
 deviation comes with the read pixel's own idle current before its read, not
 with its neighbours. Its mechanism was not found in this work, and rebuild's
 2 % goal is missed at tt, ss_cold, ff_hot and fs_hot (the row's 7 % is met).
+
+## Idle followers' current set by the low bus
+The idle bias was sized for 8 nA an idle follower whether the sink is on or
+off, so that a source that a checkpoint's reset lifts settles before its
+release. The idle bench (benches/idle.sp: eight pixels, the column's idle
+bias, select drivers and wire loads, the extracted core, each follower's
+current through its own 0 V source; `signoff sim` at each corner) measures
+otherwise. An idle follower at reset level carries 5.1 nA at tt, 3.6 nA at
+ss_cold, 9.6 nA at ff_hot, 4.4 nA at sf_cold and 6.3 nA at fs_hot with the
+sink off, and 6.3, 2.1, 20.3, 5.8 and 4.9 nA with it on; a lit pixel's
+carries less (down to 1.4 nA at ss_cold, 360 mV below reset). The keeper sinks 27
+to 71 nA, not 64 nA: its drain sits at the low bus (0.14 to 0.19 V) while the
+diode's sits at its gate (0.28 to 0.45 V), and at L = 0.15 um the drain's
+voltage moves the current. With the sink on the bus sits at the sink's floor,
+which is below the keeper's level at ff_hot and above it at ss_cold. A pixel
+whose FD sat 130 or 360 mV below reset and is reset at a checkpoint has its
+source within 1 mV of its final level 0.96 us after RST_N falls at tt (0.76
+to 1.06 us over the corners), against the 375 ns from RST_N's fall to the
+release; at the release the source is still 8 to 19 mV below, and FD moves
+0.6 to 1.6 mV after the release as it settles. A frame's release comes
+20.25 us after its last read, so the dark pixel carries no such move, and a
+pixel released at a checkpoint reads that much less than one released at the
+frame start, times 2^EXP in its rebuilt value. Cause: the keeper's current
+follows its drain voltage, and a few nA cannot slew the source's few fF
+within 375 ns. Not fixed in this change: the documents now give the measured
+currents and settling, and the budget stands in signoff/pending.
