@@ -77,12 +77,14 @@ Cvalid    VALID  0  5f
 .save v(vs) v(vr) v(exp0) v(exp1) v(exp2) v(pix0) v(pix1) v(pix2) v(valid)
 .save v(vdda) i(vdda) i(vbias) v(xcol.en_sink) v(xcol.en_amp)
 
-* Each clock edge costs about 20 time points. reltol 1e-3 is recorded against
-* 1e-4 in the table of simulator tolerances. Device bypass stays off: it skips
-* the slow ramps of integrating pixels and relaxing followers.
+* Each clock edge costs about 20 time points. At reltol 1e-3 the steady
+* frame moved 0.66 points of rebuild at ff_hot against 1e-4; 3e-4 holds within
+* 0.22 at tt and ff_hot and is recorded against 3e-5 in the table of simulator
+* tolerances. Device bypass stays off: it skips the slow ramps of integrating
+* pixels and relaxing followers.
 * START holds, so frames of 2782 cycles (695.5 us) run back to back from
 * about 4.75 us; the second frame's last read ends near 1395.8 us.
-.options reltol=1e-3 klu
+.options reltol=3e-4 klu
 .tran 2n 1397u 0 50n
 
 .control
