@@ -25,6 +25,7 @@ FIGURES = {
     "pixel_leak": [("fd_drift_mv", "abs", 1.0), ("leak_total_pa", "abs", 0.05)],
     "window4": [("window4_faults", "max", 0.0), ("w4_mantissa_mv", "max", 420.0)],
     "model": [("model_err_pct", "max", 2.0)],
+    "idle": [("source_settle_ns", "max", 375.0)],  # the release comes 375 ns after the reset
 }
 
 

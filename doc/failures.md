@@ -459,3 +459,26 @@ frame start, times 2^EXP in its rebuilt value. Cause: the keeper's current
 follows its drain voltage, and a few nA cannot slew the source's few fF
 within 375 ns. Not fixed in this change: the documents now give the measured
 currents and settling, and the budget stands in signoff/pending.
+
+## History bench's second frame never reset
+The history bench drove DEC for all sixteen pixels of both buses from one
+kit buf_1. When the second frame's preamble set the stores, DEC collapsed to
+about -0.07 V, so no store was set and no pixel of the second frame was
+reset: its four parts compared pixels that had gone on integrating, alike on
+both buses (checked at tt on a scratch copy at reltol 1e-3). The bench also
+ran its own sequence where the logic runs another: SEL over 0.75 us with the
+strobe over its last 0.25 us, a readout with no FD reset and the shutter
+left open, and the sink on over the preamble's read alone. Fix: the bench
+runs the logic's sequence (window slots of 500 ns of SEL with the strobe
+from 375 to 750 ns inside the window's 9 us of sink and preamplifier, each
+window closed by its checkpoint, the shutter off from T, a readout of 4 us
+slots with the FD reset, and the sink on to each release), and each bus has
+the column's own drivers for DEC (inv_4), RST_N and SH_N (inv_2) and a
+select driver for each pixel. The row is met at every corner: 0.196 mV at
+tt, 0.297 mV at ss_cold, 0.125 mV at ff_hot, 0.213 mV at sf_cold and
+0.187 mV at fs_hot (`signoff sim` of the bench at each corner on commit
+2bb756c), against 0.276, 0.406, 0.242, 0.263 and 0.236 mV with the earlier
+bench in the whole run of commit d82002c. Where the bench still differs from
+the logic (a shortened first frame, one neighbour read in all eight slots,
+every decision a 0, a quiet bus with its preambles alone) is said in the
+bench.
