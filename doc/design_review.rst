@@ -453,3 +453,78 @@ notes: the history bench's floating FDs kept 0.5 mV of integration error at
 reltol 1e-4 (it now runs at 1e-5), and pixel_leak read its held FD while
 unselected, where FD moves with its follower's source at a constant charge
 (it now reads the pixel as the readout does).
+
+
+6. Review of the steady column and of the plan's steps 6a, 6b and 7
+===================================================================
+
+The steady-frame column was rerun from a fresh clone and with photocurrents
+outside the project, and the revised steps (the pixel drawn with its
+photodiode, a column cell that tiles, eight checkpoints) were read by hand
+calculation against the built files and the kit's model cards. Findings 26
+to 29 belong to parts that are not built yet, so no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 26
+     - Drawn, every line couples onto the floating PD and FD, and all eight
+       WR lines fall after every release; lines that end at their own pixel
+       would leave pixels 2.3 mV apart a line.
+     - serious
+     - Every line on a fixed track through the column's height, taps by via
+       only, a VSS shield between the bundle and PD and FD; spread of line
+       coupling between positions at most 5 aF.
+     - none yet: the pixel is not drawn.
+   * - 27
+     - No drawable kit junction gives the bench's 10 fF that clips as a
+       junction and that LVS compares, but the n+/p-well diode, whose model
+       stops a transient near -0.1 V.
+     - serious
+     - The photodiode is diode_pw2nd_05v5 in the schematic and the layout;
+       the swing bench through the clip is the drawn pixel's first run.
+     - none yet: the pixel is not drawn.
+   * - 28
+     - In the 48 dB mode, 250 ns slots that keep the 1 us slot's tail put a
+       slot's write inside the next slots, so DEC would change as WR_i
+       closes.
+     - serious
+     - In windows 7 and 8 the write follows the decision within its slot,
+       with DEC held 125 ns past WR.
+     - none yet: the 48 dB mode is not built.
+   * - 29
+     - One idle-bias diode for an array recovers N columns' select dumps N
+       times slower.
+     - serious
+     - One diode a column cell on its own 100 nA, SEL_LO cut at the cell's
+       edge.
+     - none yet: the column cell is not drawn.
+   * - 30
+     - CI took 43 to 59 min against 45; ten two-frame transients (the column
+       bench's and the model bench's own) are its longest runs, and the
+       column's reltol 1e-3 was never recorded against 1e-4.
+     - serious
+     - The column bench runs at reltol 3e-4, which holds within a tenth of
+       the margin of 1e-4 at tt and ff_hot (1e-3 did not at ff_hot); the
+       history bench runs the logic's sequence in about half its earlier
+       time; the core's configuration runs beside the column's. One run for
+       both the column's rows and the model's is not made: signoff reads a
+       figure only from the bench that prints it (a line printed as
+       model.model_err_pct by the column bench is not read), the locked rows
+       name the column and model benches apart, and benches share no
+       results.
+     - CI time in the closing notes; the tolerance record, column at tt and
+       ff_hot against 3e-5.
+
+Three more faults were met while closing these, and are in the design
+failure notes: the history bench's second frame never reset a pixel, as one
+buffer drove DEC for sixteen pixels; the idle followers carry 2.1 to 20.3 nA
+at reset level, not 8 nA, and a source reset at a checkpoint settles 0.76 to
+1.06 us after the reset begins, after its release; and the column at reltol
+1e-3 was not converged at ff_hot.

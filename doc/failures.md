@@ -482,3 +482,31 @@ bench in the whole run of commit d82002c. Where the bench still differs from
 the logic (a shortened first frame, one neighbour read in all eight slots,
 every decision a 0, a quiet bus with its preambles alone) is said in the
 bench.
+
+## Column at reltol 1e-3 not converged
+The two-frame column at reltol 1e-3 rebuilt its steady frame 2.346 % at tt
+and 2.962 % at ff_hot, against 2.477 % and 2.302 % at reltol 1e-4 with
+nothing else changed; at ff_hot the first frame read 1.706 % against
+2.349 %, so at 1e-3 the two frames seemed to differ by 1.3 points where at
+1e-4 they agree within 0.05. Mantissas moved by up to 1.1 mV, which the dim
+and dark pixels weigh most. The move at ff_hot, 0.66 points, is more than a
+tenth of the margin the row leaves. Cause: at reltol 1e-3 ngspice accepts
+each step's Newton solution within about 1 mV of a 1 V node and each
+device current within a part in a thousand, and the floating FDs and PDs
+keep what every step through an edge leaves on them. Tried at ff_hot, each
+against 1e-4 (`signoff sim` of copies of the bench, outside CI, on the
+design of commit f3f0e6c; ngspice times with seven runs side by side):
+- trtol 1 beside reltol 1e-3: identical figures, since ngspice already
+  lowers trtol to 1 for a circuit with XSPICE devices (622 and 636 s).
+- abstol 1e-14: 2.117 % and 2.567 % (frames 2 and 1), the dark pixel 1.1 mV
+  above 1e-4's (608 s).
+- chgtol 1e-16: 3.405 % and 3.474 %, every EXP 0 mantissa about 2 mV below
+  1e-4's (642 s).
+- abstol 1e-14 and chgtol 1e-16 together: 2.452 % and 2.818 %, frame 1
+  0.47 points off (540 s).
+- reltol 3e-4: 2.239 % and 2.307 % at ff_hot, and 2.264 % and 2.313 % at tt,
+  every mantissa within 0.4 mV of 1e-4's at ff_hot and 0.8 mV at tt
+  (885 and 678 s, against 2306 and 2122 s at 1e-4).
+Fix: the column bench runs at reltol 3e-4, which holds within a tenth of the
+margin of 1e-4 at tt and ff_hot, at about 1.4 times the time of 1e-3; it is
+recorded against 3e-5 in the table of simulator tolerances.
