@@ -519,8 +519,8 @@ to 29 belong to parts that are not built yet, so no run covers them yet.
        model.model_err_pct by the column bench is not read), the locked rows
        name the column and model benches apart, and benches share no
        results.
-     - CI time in the closing notes; the tolerance record, column at tt and
-       ff_hot against 3e-5.
+     - the whole .ci/run's time, in the README's results; the tolerance
+       record, column at tt and ff_hot against 3e-5.
 
 Three more faults were met while closing these, and are in the design
 failure notes: the history bench's second frame never reset a pixel, as one
