@@ -104,9 +104,10 @@ Cvalid    VALID  0  5f
 .save v(xcol.dec) v(xcol.rst_n_pix) v(xcol.sh_n) v(xcol.cmp_clk) v(xcol.cmp)
 .save v(xcol.bus) v(vthr) v(vdda)
 
-* reltol 1e-3 as in the column bench, recorded against 1e-4 in the table of
-* simulator tolerances; at 1e-4 a run took three times as long
-.options reltol=1e-3 klu
+* reltol 3e-4 as in the column bench, recorded against 3e-5 in the table of
+* simulator tolerances. At 1e-3 a strobe at fs_hot was crossed in one 151 ps
+* step, over the 100 ps that the post allows.
+.options reltol=3e-4 klu
 .tran 2n {t_stop} 0 50n
 
 .control

@@ -510,3 +510,15 @@ design of commit f3f0e6c; ngspice times with seven runs side by side):
 Fix: the column bench runs at reltol 3e-4, which holds within a tenth of the
 margin of 1e-4 at tt and ff_hot, at about 1.4 times the time of 1e-3; it is
 recorded against 3e-5 in the table of simulator tolerances.
+
+## Window-4 strobe crossed in a 151 ps step
+With the strobe's step read from every record, the window-4 bench at fs_hot
+(reltol 1e-3) crossed the rise of one strobe in each of its two passes in a
+single step of 143 and 151 ps, where its other strobes took 36 to 48 ps
+and the post allows 100 ps; ss_cold and sf_cold took up to 69 and 73 ps.
+No decision went wrong in those runs, but a 0.6 ns step once resolved one
+the wrong way (entry "Comparator strobe integrated in one step"). Fix: the
+window-4 bench runs at reltol 3e-4, as the column bench does: its longest
+rising step is then 27.7, 71.4, 18.4, 43.8 and 29.1 ps at tt, ss_cold,
+ff_hot, sf_cold and fs_hot, with 0 faults (`signoff sim` at each corner,
+outside CI, on a copy of the bench that differs in that option alone).
