@@ -133,7 +133,7 @@ COLUMN_STOP := 1397
 column: setup all
 	@mkdir -p build
 	@rm -f $(COLUMN_RUN)/run.log
-	@echo "column transient at typical, two frames: about twelve minutes on one core"
+	@echo "column transient at typical, two frames: about twelve to fifteen minutes on one core"
 	@signoff sim signoff/column.toml column --corner tt > build/column_tt.log 2>&1 & \
 	  run=$$!; last=""; \
 	  while kill -0 $$run 2>/dev/null; do \
