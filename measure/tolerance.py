@@ -229,18 +229,26 @@ def setting(bench, option):
         return option_value(config["spice"]["options"], option)
 
 
+# Tracked files that no run reads
+DOCUMENTS = re.compile(r"^(doc/|README\.md$)")
+
+
 def source_commit():
-    """The commit the runs were made on, and whether tracked files differed from it."""
+    """The commit the runs were made on, and whether tracked files that a run
+    may read differed from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise ToleranceError(f"git could not name the commit: {error}") from error
     if not head:
         raise ToleranceError("git named no commit")
-    return f"{head} with uncommitted changes" if changed else head
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    if any(not DOCUMENTS.match(path) for path in changed):
+        return f"{head} with uncommitted changes"
+    return head
 
 
 def _power(value):

@@ -118,6 +118,13 @@ def test_rows_name_their_commit(monkeypatch):
     assert tolerance.source_commit() == "abc1234"
     monkeypatch.setattr(tolerance.subprocess, "run", git({"rev-parse": "abc1234\n", "status": " M benches/column.sp\n"}))
     assert tolerance.source_commit() == "abc1234 with uncommitted changes"
+    # documents are read by no run
+    monkeypatch.setattr(tolerance.subprocess, "run", git({"rev-parse": "abc1234\n",
+                                                         "status": " M doc/failures.md\n M README.md\n"}))
+    assert tolerance.source_commit() == "abc1234"
+    monkeypatch.setattr(tolerance.subprocess, "run", git({"rev-parse": "abc1234\n",
+                                                         "status": " M doc/failures.md\n M Makefile\n"}))
+    assert tolerance.source_commit() == "abc1234 with uncommitted changes"
     monkeypatch.setattr(tolerance.subprocess, "run", git({"rev-parse": "\n", "status": ""}))
     with pytest.raises(ToleranceError):
         tolerance.source_commit()
