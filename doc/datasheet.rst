@@ -123,7 +123,7 @@ in section 5 lie at their ends.
      - 27 C typical
    * - Photocurrent
      - 0.5 to 200 pA
-     - on a 10 fF bench photodiode that clips like a junction
+     - on a 10 fF bench photodiode that clips like a junction; transistor runs cover 1.5625 to 100 pA at every corner and 0.5 and 200 pA at tt (section 5)
    * - Clock
      - 4 MHz, both edges used
      - 1.1 ns edges (10 to 90 %) through 1 kOhm in the benches

@@ -222,18 +222,21 @@ Runs outside CI, with their results committed: `make tolerances` (each
 bench's simulator options against tenfold tighter ones, doc/tolerances.md),
 `make crossings` (block benches at the crossings of the specification's
 ranges, doc/crossings.md) and `make transfer` (the model's transfer curve at
-tt, ss_cold and ff_hot, doc/transfer.csv and doc/plots/transfer.png).
-The record's history, window4, pixel_leak and tt swing, inl and settle rows
-were rerun on this design; its other rows (the one-frame column, offset,
-latch_decide, model and the swing, inl and settle rows at their worst
-corners) predate the idle bias and were not. The two-frame column at reltol
-1e-4 reached 160 us in 24 minutes and was stopped, so the column's
-reltol 1e-3 is not recorded for it; the history bench's 1e-5 reads 0.28 and
-0.41 mV at tt and ss_cold where 1e-6 reads 0.09 and 0.08 mV, so its row
-overstates the history.
+tt, ss_cold and ff_hot, doc/transfer.csv and doc/plots/transfer.png). Each
+row of the tolerance record names the commit it ran on; the column at
+reltol 3e-4 holds within a tenth of the rebuild row's margin against 3e-5 at
+tt and ff_hot. The model bench's rows there are of an earlier design: it
+stops in its threshold search at tt. The history bench's reltol 1e-5 reads
+0.196 and 0.297 mV at tt and ss_cold where 1e-6 reads 0.032 and 0.048 mV,
+so its row overstates the history.
 `make past-step` runs the column bench at tt and ff_hot with four pixels each
 placed just past an exponent step (tests/cases/past_step.currents), where an
-offset weighs most.
+offset weighs most, and `make range` runs it at tt with a 0.5 pA and a
+200 pA pixel (tests/cases/range.currents), the ends of the datasheet's
+photocurrent range. The idle bench (`signoff sim signoff/column.toml idle
+--corner CORNER`) gives each idle follower's current with the sink off and
+on, and the settling of a source that a checkpoint's reset lifts; no row
+reads it, so CI does not run it.
 `make layout` draws the core into build/layout/, and `make layout-plot`
 redraws its picture. `make logic` runs the logic's bench and reset test, and
 `make flow` takes the logic through the stock OpenROAD flow.

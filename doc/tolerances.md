@@ -6,68 +6,82 @@ instantiates it, every other block schematic. Each option that a bench keeps is 
 setting and once ten times tighter, the rest unchanged. A setting stands where its
 figure lies within a tenth of the margin that the tighter run leaves to the limit.
 A row missed at both settings has no margin, and only the two figures are given.
+Each row names the commit whose design and benches it ran; a row marked as an earlier
+design was not rerun on a later one.
 
-| Bench | Corner | Option | Figure | At setting | Tighter | Margin left | Verdict | ngspice time (s) |
-|---|---|---|---|---|---|---|---|---|
+| Bench | Corner | Option | Figure | At setting | Tighter | Margin left | Verdict | ngspice time (s) | Commit |
+|---|---|---|---|---|---|---|---|---|---|
+| column | ff_hot | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 733 / 751 | 728b381 |
+| column | ff_hot | gmin 1e-15 against 1e-16 | power_uw | 1.3762 | 1.3768 | 9.6232 | agrees | 733 / 751 | 728b381 |
+| column | ff_hot | gmin 1e-15 against 1e-16 | rebuild_err_pct | 2.239 | 2.277 | 4.723 | agrees | 733 / 751 | 728b381 |
+| column | ff_hot | reltol 3e-4 against 3e-5 | function_faults | 0 | 0 | 0 | agrees | 733 / 3171 | 728b381 / f3f0e6c |
+| column | ff_hot | reltol 3e-4 against 3e-5 | power_uw | 1.3762 | 1.3778 | 9.6222 | agrees | 733 / 3171 | 728b381 / f3f0e6c |
+| column | ff_hot | reltol 3e-4 against 3e-5 | rebuild_err_pct | 2.239 | 2.024 | 4.976 | agrees | 733 / 3171 | 728b381 / f3f0e6c |
 | column | fs_hot | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 498 / 514 | 5a21773, earlier design |
 | column | fs_hot | gmin 1e-15 against 1e-16 | power_uw | 0.7632 | 0.7624 | 10.2376 | agrees | 498 / 514 | 5a21773, earlier design |
 | column | fs_hot | gmin 1e-15 against 1e-16 | rebuild_err_pct | 3.068 | 3.31 | 3.69 | agrees | 498 / 514 | 5a21773, earlier design |
 | column | fs_hot | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 498 / 1845 | 5a21773, earlier design |
 | column | fs_hot | reltol 1e-3 against 1e-4 | power_uw | 0.7632 | 0.7639 | 10.2361 | agrees | 498 / 1845 | 5a21773, earlier design |
 | column | fs_hot | reltol 1e-3 against 1e-4 | rebuild_err_pct | 3.068 | 3.285 | 3.715 | agrees | 498 / 1845 | 5a21773, earlier design |
-| column | tt | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 523 / 494 | 5a21773, earlier design |
-| column | tt | gmin 1e-15 against 1e-16 | power_uw | 0.8429 | 0.8432 | 10.1568 | agrees | 523 / 494 | 5a21773, earlier design |
-| column | tt | gmin 1e-15 against 1e-16 | rebuild_err_pct | 1.381 | 1.32 | 5.68 | agrees | 523 / 494 | 5a21773, earlier design |
-| column | tt | reltol 1e-3 against 1e-4 | function_faults | 0 | 0 | 0 | agrees | 523 / 1985 | 5a21773, earlier design |
-| column | tt | reltol 1e-3 against 1e-4 | power_uw | 0.8429 | 0.8438 | 10.1562 | agrees | 523 / 1985 | 5a21773, earlier design |
-| column | tt | reltol 1e-3 against 1e-4 | rebuild_err_pct | 1.381 | 1.433 | 5.567 | agrees | 523 / 1985 | 5a21773, earlier design |
-| history | ss_cold | reltol 1e-5 against 1e-6 | history_mv | 0.406 | 0.081 | 0.419 | differs | - / - | 1e53f38 |
-| history | tt | reltol 1e-5 against 1e-6 | history_mv | 0.276 | 0.093 | 0.407 | differs | - / - | 1e53f38 |
-| inl | sf_cold | gmin 1e-15 against 1e-16 | inl_pct | 0.671 | 0.671 | 0.329 | agrees | - / - | a3bd52b, earlier design |
-| inl | sf_cold | reltol 1e-4 against 1e-5 | inl_pct | 0.671 | 0.6685 | 0.3315 | agrees | - / - | a3bd52b, earlier design |
-| inl | tt | gmin 1e-15 against 1e-16 | inl_pct | 0.1898 | 0.1898 | 0.8102 | agrees | - / - | a3bd52b, earlier design |
-| inl | tt | reltol 1e-4 against 1e-5 | inl_pct | 0.257 | 0.2558 | 0.7442 | agrees | - / - | 1e53f38 |
-| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | decide_ns | 1.041 | 1.041 | 18.959 | agrees | - / - | a3bd52b, earlier design |
-| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - | a3bd52b, earlier design |
-| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | decide_ns | 1.041 | 1.035 | 18.965 | agrees | - / - | a3bd52b, earlier design |
-| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - | a3bd52b, earlier design |
-| latch_decide | tt | gmin 1e-15 against 1e-16 | decide_ns | 0.52 | 0.52 | 19.48 | agrees | - / - | a3bd52b, earlier design |
-| latch_decide | tt | gmin 1e-15 against 1e-16 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - | a3bd52b, earlier design |
-| latch_decide | tt | reltol 1e-4 against 1e-5 | decide_ns | 0.52 | 0.521 | 19.479 | agrees | - / - | a3bd52b, earlier design |
-| latch_decide | tt | reltol 1e-4 against 1e-5 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - | a3bd52b, earlier design |
+| column | tt | gmin 1e-15 against 1e-16 | function_faults | 0 | 0 | 0 | agrees | 697 / 661 | 728b381 |
+| column | tt | gmin 1e-15 against 1e-16 | power_uw | 1.1098 | 1.1102 | 9.8898 | agrees | 697 / 661 | 728b381 |
+| column | tt | gmin 1e-15 against 1e-16 | rebuild_err_pct | 2.264 | 2.396 | 4.604 | agrees | 697 / 661 | 728b381 |
+| column | tt | reltol 3e-4 against 3e-5 | function_faults | 0 | 0 | 0 | agrees | 697 / 3003 | 728b381 / f3f0e6c |
+| column | tt | reltol 3e-4 against 3e-5 | power_uw | 1.1098 | 1.1116 | 9.8884 | agrees | 697 / 3003 | 728b381 / f3f0e6c |
+| column | tt | reltol 3e-4 against 3e-5 | rebuild_err_pct | 2.264 | 2.359 | 4.641 | agrees | 697 / 3003 | 728b381 / f3f0e6c |
+| history | ss_cold | gmin 1e-15 against 1e-16 | history_mv | 0.297 | 0.302 | 0.198 | agrees | 226 / 317 | 728b381 / b0d0883 |
+| history | ss_cold | reltol 1e-5 against 1e-6 | history_mv | 0.297 | 0.048 | 0.452 | differs | 226 / 281 | 728b381 / 1458f24 |
+| history | tt | gmin 1e-15 against 1e-16 | history_mv | 0.196 | 0.199 | 0.301 | agrees | 469 / 431 | e3d952c |
+| history | tt | reltol 1e-5 against 1e-6 | history_mv | 0.196 | 0.032 | 0.468 | differs | 469 / 562 | e3d952c |
+| idle | ss_cold | gmin 1e-15 against 1e-16 | source_settle_ns | 1055.44 | 1055.39 | -680.39 | row missed at both | 18 / 15 | e3d952c |
+| idle | ss_cold | reltol 1e-4 against 1e-5 | source_settle_ns | 1055.44 | 1055.42 | -680.42 | row missed at both | 18 / 22 | e3d952c |
+| idle | tt | gmin 1e-15 against 1e-16 | source_settle_ns | 957.243 | 957.418 | -582.418 | row missed at both | 17 / 15 | e3d952c |
+| idle | tt | reltol 1e-4 against 1e-5 | source_settle_ns | 957.243 | 957.507 | -582.507 | row missed at both | 17 / 19 | e3d952c |
+| inl | sf_cold | gmin 1e-15 against 1e-16 | inl_pct | 0.5601 | 0.56 | 0.44 | agrees | - / - | e3d952c |
+| inl | sf_cold | reltol 1e-4 against 1e-5 | inl_pct | 0.5601 | 0.5615 | 0.4385 | agrees | - / - | e3d952c |
+| inl | tt | gmin 1e-15 against 1e-16 | inl_pct | 0.257 | 0.257 | 0.743 | agrees | - / - | e3d952c |
+| inl | tt | reltol 1e-4 against 1e-5 | inl_pct | 0.257 | 0.2558 | 0.7442 | agrees | - / - | e3d952c |
+| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | decide_ns | 1.041 | 1.041 | 18.959 | agrees | - / - | e3d952c |
+| latch_decide | ss_cold | gmin 1e-15 against 1e-16 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - | e3d952c |
+| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | decide_ns | 1.041 | 1.035 | 18.965 | agrees | - / - | e3d952c |
+| latch_decide | ss_cold | reltol 1e-4 against 1e-5 | preamp_cm_v | 0.93626 | 0.93626 | 0.13626 | agrees | - / - | e3d952c |
+| latch_decide | tt | gmin 1e-15 against 1e-16 | decide_ns | 0.52 | 0.52 | 19.48 | agrees | - / - | e3d952c |
+| latch_decide | tt | gmin 1e-15 against 1e-16 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - | e3d952c |
+| latch_decide | tt | reltol 1e-4 against 1e-5 | decide_ns | 0.52 | 0.521 | 19.479 | agrees | - / - | e3d952c |
+| latch_decide | tt | reltol 1e-4 against 1e-5 | preamp_cm_v | 1.2411 | 1.2411 | 0.4411 | agrees | - / - | e3d952c |
 | model | tt | gmin 1e-15 against 1e-16 | model_err_pct | 2.928 | 3.203 | -1.203 | row missed at both | - / - | 5a21773, earlier design |
 | model | tt | reltol 1e-4 against 1e-5 | model_err_pct | 2.928 | 2.886 | -0.886 | row missed at both | - / - | 5a21773, earlier design |
-| offset | tt | gmin 1e-15 against 1e-16 | offset_mv | 2.84 | 2.84 | 7.16 | agrees | - / - | a3bd52b, earlier design |
-| offset | tt | reltol 1e-4 against 1e-5 | offset_mv | 2.84 | 2.81 | 7.19 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - | a3bd52b, earlier design |
-| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.274 | 0.273 | 0.727 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | leak_total_pa | 0.38636 | 0.38709 | -0.33709 | row missed at both | - / - | a3bd52b, earlier design |
-| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.087 | 0.088 | 0.912 | agrees | - / - | 1e53f38 |
-| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | leak_total_pa | -0.0310097 | -0.031731 | 0.018269 | agrees | - / - | 1e53f38 |
-| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.274 | 0.274 | 0.726 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | leak_total_pa | 0.38636 | 0.38636 | -0.33636 | row missed at both | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.005 | 0.004 | 0.996 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | abstol 1e-15 against 1e-16 | leak_total_pa | 0.03238 | 0.033189 | 0.016811 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.005 | 0.004 | 0.996 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | gmin 1e-16 against 1e-17 | leak_total_pa | 0.03238 | 0.03319 | 0.01681 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.005 | 0.005 | 0.995 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | reltol 1e-5 against 1e-6 | leak_total_pa | 0.03238 | 0.03319 | 0.01681 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.005 | 0.005 | 0.995 | agrees | - / - | a3bd52b, earlier design |
-| pixel_leak | tt | vntol 1e-7 against 1e-8 | leak_total_pa | 0.03238 | 0.03238 | 0.01762 | agrees | - / - | a3bd52b, earlier design |
-| settle | fs_hot | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0928 | 0.0928 | 0.9072 | agrees | - / - | a3bd52b, earlier design |
-| settle | fs_hot | reltol 1e-4 against 1e-5 | settle_err_mv | 0.0928 | 0.0933 | 0.9067 | agrees | - / - | a3bd52b, earlier design |
-| settle | tt | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0004 | 0.0001 | 0.9999 | agrees | - / - | a3bd52b, earlier design |
-| settle | tt | reltol 1e-4 against 1e-5 | settle_err_mv | 0.091 | 0.005 | 0.995 | agrees | - / - | 1e53f38 |
-| swing | sf_cold | gmin 1e-15 against 1e-16 | swing_v | 0.5876 | 0.5876 | 0.0876 | agrees | - / - | a3bd52b, earlier design |
-| swing | sf_cold | reltol 1e-4 against 1e-5 | swing_v | 0.5876 | 0.5875 | 0.0875 | agrees | - / - | a3bd52b, earlier design |
-| swing | tt | gmin 1e-15 against 1e-16 | swing_v | 0.816 | 0.816 | 0.316 | agrees | - / - | a3bd52b, earlier design |
-| swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.8113 | 0.8112 | 0.3112 | agrees | - / - | 1e53f38 |
-| window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 207.84 | 208.07 | 211.93 | agrees | 101 / 76 | 5a21773, earlier design |
-| window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 101 / 76 | 5a21773, earlier design |
-| window4 | ss_cold | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 207.84 | 208.09 | 211.91 | agrees | 101 / 252 | 5a21773, earlier design |
-| window4 | ss_cold | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 101 / 252 | 5a21773, earlier design |
-| window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.82 | 206.84 | 213.16 | agrees | 69 / 51 | 5a21773, earlier design |
-| window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 69 / 51 | 5a21773, earlier design |
-| window4 | tt | reltol 1e-3 against 1e-4 | w4_mantissa_mv | 208.06 | 208.57 | 211.43 | agrees | 94 / 445 | 1e53f38 |
-| window4 | tt | reltol 1e-3 against 1e-4 | window4_faults | 0 | 0 | 0 | agrees | 94 / 445 | 1e53f38 |
+| offset | tt | gmin 1e-15 against 1e-16 | offset_mv | 2.84 | 2.84 | 7.16 | agrees | - / - | e3d952c |
+| offset | tt | reltol 1e-4 against 1e-5 | offset_mv | 2.84 | 2.81 | 7.19 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.087 | 0.088 | 0.912 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | abstol 1e-15 against 1e-16 | leak_total_pa | -0.0310097 | -0.0310097 | 0.0189903 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.087 | 0.087 | 0.913 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | gmin 1e-16 against 1e-17 | leak_total_pa | -0.0310097 | -0.031731 | 0.018269 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.087 | 0.088 | 0.912 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | reltol 1e-5 against 1e-6 | leak_total_pa | -0.0310097 | -0.031731 | 0.018269 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.087 | 0.087 | 0.913 | agrees | - / - | e3d952c |
+| pixel_leak | ff_hot | vntol 1e-7 against 1e-8 | leak_total_pa | -0.0310097 | -0.0310097 | 0.0189903 | agrees | - / - | e3d952c |
+| pixel_leak | tt | abstol 1e-15 against 1e-16 | fd_drift_mv | 0.001 | 0 | 1 | agrees | - / - | e3d952c |
+| pixel_leak | tt | abstol 1e-15 against 1e-16 | leak_total_pa | -0.000784104 | 0 | 0.05 | agrees | - / - | e3d952c |
+| pixel_leak | tt | gmin 1e-16 against 1e-17 | fd_drift_mv | 0.001 | 0.002 | 0.998 | agrees | - / - | e3d952c |
+| pixel_leak | tt | gmin 1e-16 against 1e-17 | leak_total_pa | -0.000784104 | 0 | 0.05 | agrees | - / - | e3d952c |
+| pixel_leak | tt | reltol 1e-5 against 1e-6 | fd_drift_mv | 0.001 | 0.001 | 0.999 | agrees | - / - | e3d952c |
+| pixel_leak | tt | reltol 1e-5 against 1e-6 | leak_total_pa | -0.000784104 | 0.000784104 | 0.0492159 | agrees | - / - | e3d952c |
+| pixel_leak | tt | vntol 1e-7 against 1e-8 | fd_drift_mv | 0.001 | 0 | 1 | agrees | - / - | e3d952c |
+| pixel_leak | tt | vntol 1e-7 against 1e-8 | leak_total_pa | -0.000784104 | 0 | 0.05 | agrees | - / - | e3d952c |
+| settle | fs_hot | gmin 1e-15 against 1e-16 | settle_err_mv | 0.0479 | 0.0478 | 0.9522 | agrees | - / - | e3d952c |
+| settle | fs_hot | reltol 1e-4 against 1e-5 | settle_err_mv | 0.0479 | 0.1037 | 0.8963 | agrees | - / - | e3d952c |
+| settle | tt | gmin 1e-15 against 1e-16 | settle_err_mv | 0.091 | 0.091 | 0.909 | agrees | - / - | e3d952c |
+| settle | tt | reltol 1e-4 against 1e-5 | settle_err_mv | 0.091 | 0.005 | 0.995 | agrees | - / - | e3d952c |
+| swing | sf_cold | gmin 1e-15 against 1e-16 | swing_v | 0.5845 | 0.5845 | 0.0845 | agrees | - / - | e3d952c |
+| swing | sf_cold | reltol 1e-4 against 1e-5 | swing_v | 0.5845 | 0.5844 | 0.0844 | agrees | - / - | e3d952c |
+| swing | tt | gmin 1e-15 against 1e-16 | swing_v | 0.8113 | 0.8113 | 0.3113 | agrees | - / - | e3d952c |
+| swing | tt | reltol 1e-4 against 1e-5 | swing_v | 0.8113 | 0.8112 | 0.3112 | agrees | - / - | e3d952c |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 206.95 | 206.96 | 213.04 | agrees | 68 / 70 | e3d952c |
+| window4 | ss_cold | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 68 / 70 | e3d952c |
+| window4 | ss_cold | reltol 3e-4 against 3e-5 | w4_mantissa_mv | 206.95 | 206.98 | 213.02 | agrees | 68 / 155 | e3d952c |
+| window4 | ss_cold | reltol 3e-4 against 3e-5 | window4_faults | 0 | 0 | 0 | agrees | 68 / 155 | e3d952c |
+| window4 | tt | gmin 1e-15 against 1e-16 | w4_mantissa_mv | 208.61 | 208.97 | 211.03 | agrees | 74 / 71 | e3d952c |
+| window4 | tt | gmin 1e-15 against 1e-16 | window4_faults | 0 | 0 | 0 | agrees | 74 / 71 | e3d952c |
+| window4 | tt | reltol 3e-4 against 3e-5 | w4_mantissa_mv | 208.61 | 208.6 | 211.4 | agrees | 74 / 142 | e3d952c |
+| window4 | tt | reltol 3e-4 against 3e-5 | window4_faults | 0 | 0 | 0 | agrees | 74 / 142 | e3d952c |
