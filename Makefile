@@ -185,15 +185,16 @@ CROSSINGS_CONFIG  := benches/crossings.toml
 CROSSINGS_RUNS    := build/crossings
 CROSSINGS_BENCHES := pixel_dc pixel_leak settle swing latch_decide history
 CROSSINGS_CORNERS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+CROSSINGS_JOBS    ?= 2
 
 .PHONY: crossings
 
-# Two runs at a time. A run that misses a row or fails still leaves its log,
+# CROSSINGS_JOBS runs at a time. A run that misses a row or fails still leaves its log,
 # and the table then marks the row, so each run's own exit is not used.
 crossings: setup all
 	@rm -rf $(CROSSINGS_RUNS) && mkdir -p $(CROSSINGS_RUNS)
 	@for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS_CORNERS); do \
-	  echo $$bench $$corner; done; done | xargs -P 2 -L 1 sh -c \
+	  echo $$bench $$corner; done; done | xargs -P $(CROSSINGS_JOBS) -L 1 sh -c \
 	  'signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --out $(CROSSINGS_RUNS)/$$0.$$1 \
 	   > $(CROSSINGS_RUNS)/$$0.$$1.log 2>&1; echo "$$0 at $$1 done"'
 	$(PYTHON) measure/crossings.py $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.md \
