@@ -34,7 +34,7 @@ The settle, swing and history benches simulate the extraction of the drawn core.
 | comparator | Comparator decides 1 mV at the latch (comparator_decide) | at most 20 ns | 1.041 ns, met | 0.544 ns, met | 1.041 ns, met | 0.334 ns, met |
 | comparator | Preamplifier output common mode (comparator_common_mode) | at least 0.8 V | 0.9363 V, met | 1.211 V, met | 0.9363 V, met | 1.571 V, met |
 | comparator | Preamplifier gain (comparator_gain) | at least 4, at most 6 | 5.106, met | 5.548, met | 5.106, met | 5.601, met |
-| pixel and sink | Read history against undisturbed twins: own FD 20 us, 40 us and 327.5 us (window 1 to T) after its read, idle FDs after eight reads of a neighbour, and every FD at the first window of a second frame (history) | at most 0.5 mV | 0.455 mV, met | 0.273 mV, met | 0.483 mV, met | 0.204 mV, met |
+| pixel and sink | Read history against undisturbed twins: own FD 20 us, 40 us and 327.5 us (window 1 to T) after its read, idle FDs after eight reads of a neighbour, and every FD at the first window of a second frame (history) | at most 0.5 mV | 0.321 mV, met | 0.135 mV, met | 0.335 mV, met | 0.126 mV, met |
 
 ## 3. Rows not met
 
