@@ -29,7 +29,9 @@ Vddr   VDDR  0  pwl(0 0 {t_ramp} {vdd})
 
 * Every store set from 3 us, reset from 3.75 us, the release at 4.5 us;
 * then one slot a pixel from 40 us, as a window runs them: select for
-* 0.75 us, the strobe over its last 0.25 us
+* 0.75 us, the strobe over its last 0.25 us. The strobe ramps in 100 ps, as
+* the logic's bridge does in the column: with 1 ns edges a strobe's rise was
+* crossed in steps of up to 82.5 ps at tt, with 100 ps edges 42.7 ps.
 Vdec   L_DEC  0  pwl(0 0 {t_ramp} {vdd} 3u {vdd} 3.001u 0 4.4u 0 4.401u {vdd})
 Vwr    L_WR   0  pwl(0 0 {t_ramp} {vdd} 3.25u {vdd} 3.251u 0 3.5u 0 3.501u {vdd}
 +                     4.5u {vdd} 4.501u 0 4.75u 0 4.751u {vdd})
@@ -39,7 +41,7 @@ Vsel   L_SEL  0  pwl(0 0 {t_ramp} {vdd})
 Vfr    L_FR   0  dc 0
 Vshs   L_SHS  0  pwl(0 0 {t_ramp} {vdd})
 Vshr   L_SHR  0  pwl(0 0 {t_ramp} {vdd})
-Vclk   L_CLK  0  pulse({vdd} 0 40.5u 1n 1n 0.25u 1u)
+Vclk   L_CLK  0  pulse({vdd} 0 40.5u 100p 100p 0.25u 1u)
 xdrive L_DEC L_WR L_RST L_SH L_SEL L_FR L_SHS L_SHR L_CLK
 +      DEC WR RST_N_PIX SH_N SEL_NONE FR_N SHS SHS_N SHR SHR_N CMP_CLK VDDD 0 IB_IDLE model_drive
 

@@ -189,7 +189,12 @@ def main(arguments):
 
     strobes = []
     if arguments:
-        print_parameters(block_parameters(folder, environment, cells, strobes))
+        try:
+            parameters = block_parameters(folder, environment, cells, strobes)
+        except model.ModelError:
+            print_threshold_strobes(strobes)
+            raise
+        print_parameters(parameters)
         print_strobes([], strobes)
         return
 
@@ -203,6 +208,10 @@ def main(arguments):
         currents = photocurrents(column_text)
         reads = model.readout(run_model(folder, folder / "model.params", currents), len(currents))
         model_values = model.rebuilt(reads, currents)
+    except model.ModelError:
+        # A search that stops still shows the strobes of the passes it ran
+        print_threshold_strobes(strobes)
+        raise
     finally:
         if column[0].poll() is None and sys.exc_info()[0] is not None:
             column[0].kill()
@@ -232,6 +241,16 @@ def main(arguments):
     print_strobes([vectors], strobes)
 
 
+def print_threshold_strobes(threshold):
+    """The longest steps across the threshold passes' strobes, if any ran;
+    returns the longest rising step, or None."""
+    if not threshold:
+        return None
+    lines, rising = strobe_figures(threshold, "v(cmp_clk)", START_AFTER, prefix="threshold_strobe")
+    print("\n".join(lines))
+    return rising
+
+
 def print_strobes(column, threshold):
     """The longest steps across the transistor column's strobes and the
     threshold passes', each held to the strobe's limit."""
@@ -240,9 +259,10 @@ def print_strobes(column, threshold):
         lines, rising = strobe_figures(column, "v(xcol.cmp_clk)", START_AFTER, prefix="column_strobe")
         print("\n".join(lines))
         risings.append(rising)
-    lines, rising = strobe_figures(threshold, "v(cmp_clk)", START_AFTER, prefix="threshold_strobe")
-    print("\n".join(lines))
-    for rising in risings + [rising]:
+    risings.append(print_threshold_strobes(threshold))
+    if None in risings:
+        raise StrobeError("the threshold search left no strobe record")
+    for rising in risings:
         check(rising)
 
 
