@@ -416,8 +416,10 @@ steps before. Fix: the logic's bridge ramps in 100 ps, so the clock switches
 while the steps are still short: the window-4 bench at ff_hot then crossed
 every strobe's midpoint in 31 to 44 ps, against 600 ps in the failed one.
 The earlier whole runs may have been exposed to the same thing without
-showing it. No bench checks the step across a strobe yet; the figures above
-come from the runs' time points, read outside the project.
+showing it. The figures above come from the runs' time points, read outside
+the project; the column, window-4 and model benches now read the longest
+step across each strobe's rise from their own records, print it and fail a
+run over 100 ps (measure/strobe.py).
 
 ## Dim pixels read low with the idle bias
 In the whole run of the final design the worst rebuilt pixel at every corner
