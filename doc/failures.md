@@ -441,8 +441,9 @@ The idle bias was sized for 8 nA an idle follower whether the sink is on or
 off, so that a source that a checkpoint's reset lifts settles before its
 release. The idle bench (benches/idle.sp: eight pixels, the column's idle
 bias, select drivers and wire loads, the extracted core, each follower's
-current through its own 0 V source; `signoff sim` at each corner) measures
-otherwise. An idle follower at reset level carries 5.1 nA at tt, 3.6 nA at
+current through its own 0 V source; `signoff sim` at each corner on the
+netlists of commit 350729a, schematic pixels with the extracted core)
+measures otherwise. An idle follower at reset level carries 5.1 nA at tt, 3.6 nA at
 ss_cold, 9.6 nA at ff_hot, 4.4 nA at sf_cold and 6.3 nA at fs_hot with the
 sink off, and 6.3, 2.1, 20.3, 5.8 and 4.9 nA with it on; a lit pixel's
 carries less (down to 1.4 nA at ss_cold, 360 mV below reset). The keeper sinks 27
@@ -497,7 +498,8 @@ each step's Newton solution within about 1 mV of a 1 V node and each
 device current within a part in a thousand, and the floating FDs and PDs
 keep what every step through an edge leaves on them. Tried at ff_hot, each
 against 1e-4 (`signoff sim` of copies of the bench, outside CI, on the
-design of commit f3f0e6c; ngspice times with seven runs side by side):
+netlists of commit f3f0e6c, schematic pixels with the extracted core;
+ngspice times with seven runs side by side):
 - trtol 1 beside reltol 1e-3: identical figures, since ngspice already
   lowers trtol to 1 for a circuit with XSPICE devices (622 and 636 s).
 - abstol 1e-14: 2.117 % and 2.567 % (frames 2 and 1), the dark pixel 1.1 mV
@@ -523,4 +525,6 @@ the wrong way (entry "Comparator strobe integrated in one step"). Fix: the
 window-4 bench runs at reltol 3e-4, as the column bench does: its longest
 rising step is then 27.7, 71.4, 18.4, 43.8 and 29.1 ps at tt, ss_cold,
 ff_hot, sf_cold and fs_hot, with 0 faults (`signoff sim` at each corner,
-outside CI, on a copy of the bench that differs in that option alone).
+outside CI, on the netlists of commit 728b381 with a copy of the bench that
+differs in that option alone, schematic pixels with the extracted core; the
+same figures in the whole run of commit 216c455).
