@@ -479,7 +479,7 @@ slots with the FD reset, and the sink on to each release), and each bus has
 the column's own drivers for DEC (inv_4), RST_N and SH_N (inv_2) and a
 select driver for each pixel. The row is met at every corner: 0.196 mV at
 tt, 0.297 mV at ss_cold, 0.125 mV at ff_hot, 0.213 mV at sf_cold and
-0.187 mV at fs_hot (`signoff sim` of the bench at each corner on commit
+0.187 mV at fs_hot (`signoff sim` of the bench at each corner on the netlists of commit
 2bb756c), against 0.276, 0.406, 0.242, 0.263 and 0.236 mV with the earlier
 bench in the whole run of commit d82002c. Where the bench still differs from
 the logic (a shortened first frame, one neighbour read in all eight slots,
