@@ -86,7 +86,12 @@ The column subcircuit (spice/column.sp) has the pins below.
      - comparator threshold from the threshold replica (follower and select on a sink copy, gate 120 mV below the supply)
    * - VS, VR
      - analog output
-     - held signal and reset levels of the pixel being read; Man = VR - VS
+     - held signal and reset levels of the pixel being read; Man = VR - VS.
+       They are the hold capacitors' own MIM nodes, unbuffered, so the bus
+       charges any load on them through the sample switches. Every figure in
+       this datasheet was measured with 20 fF on each, capacitive, with no DC
+       path (benches that keep both sample switches open leave them
+       unloaded); no run covers a larger load.
    * - EXP0 to EXP2
      - output
      - exponent of the pixel being read, valid with VALID

@@ -521,6 +521,12 @@ to 29 belong to parts that are not built yet, so no run covers them yet.
        results.
      - the whole .ci/run's time, in the README's results; the tolerance
        record, column at tt and ff_hot against 3e-5.
+   * - 31
+     - The pin table named no load on VS and VR, the unbuffered hold nodes
+       the settle row depends on.
+     - minor
+     - The pin table names the benches' load: 20 fF each, capacitive.
+     - every bench that samples onto them, at 20 fF.
 
 Three more faults were met while closing these, and are in the design
 failure notes: the history bench's second frame never reset a pixel, as one
