@@ -87,11 +87,11 @@ The column subcircuit (spice/column.sp) has the pins below.
    * - VS, VR
      - analog output
      - held signal and reset levels of the pixel being read; Man = VR - VS.
-       They are the hold capacitors' own MIM nodes, unbuffered, so the bus
-       charges any load on them through the sample switches. Every figure in
-       this datasheet was measured with 20 fF on each, capacitive, with no DC
-       path (benches that keep both sample switches open leave them
-       unloaded); no run covers a larger load.
+       They are the hold capacitors' own MIM nodes, unbuffered: the bus
+       charges any load on them through the sample switches. Every bench
+       that samples onto them loads each with 20 fF, capacitive, with no DC
+       path, so every figure here that passes through the sample-and-hold
+       was measured with that load; no run covers a larger one.
    * - EXP0 to EXP2
      - output
      - exponent of the pixel being read, valid with VALID
